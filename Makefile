@@ -1,0 +1,66 @@
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+ROW_CELLS := exl_tap_1 exl_fill_1 exl_fill_2 exl_fill_4 exl_fill_8 exl_dicelat_1
+CELLS := $(ROW_CELLS)
+LAYOUT_SOURCES := $(wildcard exlatch/*.py exlatch/pcells/*.py)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEFS := $(CELLS:%=build/lef/%.lef) build/lef/exlatch_site.lef
+
+LEF_ARGS_exl_tap_1 := --class welltap
+LEF_ARGS_exl_fill_1 := --class spacer
+LEF_ARGS_exl_fill_2 := --class spacer
+LEF_ARGS_exl_fill_4 := --class spacer
+LEF_ARGS_exl_fill_8 := --class spacer
+LEF_ARGS_exl_dicelat_1 := --direction D=input GATE=input Q=output
+
+.PHONY: all setup gds netlists lef views test signoff update-views clean
+
+all: gds netlists lef build/flow/make_tracks.tcl
+
+setup:
+	bash scripts/setup.sh
+
+gds: $(GDS)
+netlists: $(NETLISTS)
+lef: $(LEFS)
+
+# LAYOUTS
+build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/$*/layout.py $@
+
+# NETLISTS
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym exlatch/netlist.py
+	$(PYTHON) -m exlatch.netlist $* build/netlist
+
+# ABSTRACTS
+build/lef/exlatch_site.lef: exlatch/template.py exlatch/lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m exlatch.lef --site $@
+
+build/lef/%.lef: build/gds/%.gds exlatch/lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m exlatch.lef $< $* $@ $(LEF_ARGS_$*)
+
+# BLOCK TRACKS
+build/flow/make_tracks.tcl: exlatch/template.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m exlatch.template --tracks > $@
+
+# COMMITTED VIEWS
+update-views: lef build/flow/make_tracks.tcl
+	cp build/lef/*.lef lef/
+	cp build/flow/make_tracks.tcl flow/make_tracks.tcl
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/exlatch.toml
+
+clean:
+	rm -rf build

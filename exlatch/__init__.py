@@ -1,0 +1,1 @@
+"""Exlatch: a radiation-hardened cell library for IHP SG13G2."""

@@ -1,0 +1,269 @@
+"""LEF abstracts of the Exlatch cells, read from their GDS."""
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+from exlatch import layers, template
+
+CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
+DIRECTIONS = ("input", "output", "inout")
+RAILS = {"VDD": "POWER", "VSS": "GROUND"}
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# METAL LAYERS: LEF name, drawing, pin, text
+METALS = [
+    ("Metal1", layers.METAL1, layers.METAL1_PIN, layers.METAL1_TEXT),
+    ("Metal2", layers.METAL2, layers.METAL2_PIN, layers.METAL2_TEXT),
+]
+
+
+class LefError(ValueError):
+    pass
+
+
+# READING
+
+def read_cell(gds, cell_name):
+    if not os.path.isfile(gds):
+        raise LefError(f"GDS file {gds} not found")
+    with open(gds, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise LefError(f"{gds} is not a GDS file (no GDS header record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        raise LefError(f"cannot read GDS {gds}: {str(error).splitlines()[0]}") from None
+
+    if abs(layout.dbu - layers.DBU) > 1e-12:
+        raise LefError(f"{gds} has a database unit of {layout.dbu} um, the library uses {layers.DBU} um")
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"cell {cell_name} is not in {gds}")
+    return layout, cell
+
+
+def flat_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def flat_texts(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    texts = []
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            text = shape.text.transformed(shapes.trans())
+            texts.append((text.string, db.Point(text.x, text.y)))
+        shapes.next()
+    return texts
+
+
+def um(value):
+    return f"{value * layers.DBU:.3f}"
+
+
+def size_of(layout, cell, name):
+    boundary = flat_region(layout, cell, layers.PR_BOUNDARY)
+    if boundary.is_empty():
+        raise LefError(f"cell {name} has no prBoundary ({layers.PR_BOUNDARY[0]}/{layers.PR_BOUNDARY[1]})")
+    if boundary.count() != 1 or not boundary[0].is_box():
+        raise LefError(f"prBoundary of cell {name} is not a single rectangle")
+
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"prBoundary of cell {name} starts at ({um(box.left)}, {um(box.bottom)}), "
+                       f"not at the origin")
+    try:
+        template.sites(box.width() * layers.DBU)
+    except ValueError as error:
+        raise LefError(f"cell {name}: {error}") from None
+    if box.height() != round(template.ROW_HEIGHT / layers.DBU):
+        raise LefError(f"cell {name} is {um(box.height())} um tall, the row is {template.ROW_HEIGHT:.2f} um")
+    return box
+
+
+# PINS
+
+def find_pins(layout, cell, name, directions):
+    """Pin name to {LEF layer: region}, from labels that sit inside pin-purpose shapes."""
+    pins = {}
+    for metal, _, pin_layer, text_layer in METALS:
+        pin_shapes = list(flat_region(layout, cell, pin_layer).each())
+        owners = [set() for _ in pin_shapes]
+
+        for label, point in flat_texts(layout, cell, text_layer):
+            under = [i for i, shape in enumerate(pin_shapes) if shape.inside(point)]
+            if not under:
+                if label in RAILS or label in directions:
+                    raise LefError(f"cell {name}: label {label} on {metal}.text at "
+                                   f"({um(point.x)}, {um(point.y)}) has no {metal}.pin shape under it")
+                continue
+            for i in under:
+                owners[i].add(label)
+
+        for shape, labels in zip(pin_shapes, owners):
+            where = f"{metal}.pin shape at ({um(shape.bbox().left)}, {um(shape.bbox().bottom)})"
+            if not labels:
+                raise LefError(f"cell {name}: {where} has no label on {metal}.text")
+            if len(labels) > 1:
+                raise LefError(f"cell {name}: {where} carries several labels: {', '.join(sorted(labels))}")
+            ports = pins.setdefault(labels.pop(), {})
+            ports.setdefault(metal, db.Region()).insert(shape)
+
+    for rail in RAILS:
+        if rail not in pins:
+            raise LefError(f"cell {name} has no {rail} pin")
+    for pin in pins:
+        if pin not in RAILS and pin not in directions:
+            raise LefError(f"cell {name}: signal pin {pin} has no direction")
+    for pin, direction in directions.items():
+        if pin in RAILS or pin not in pins:
+            raise LefError(f"cell {name}: a direction is given for {pin}, which is not a signal pin of the cell")
+        if direction.lower() not in DIRECTIONS:
+            raise LefError(f"cell {name}: direction {direction} of pin {pin} is not one of {', '.join(DIRECTIONS)}")
+    return pins
+
+
+# WRITING
+
+def geometry(region, indent):
+    """RECT and POLYGON statements that cover a merged region exactly."""
+    lines = []
+    for polygon in region.merged().each():
+        if polygon.is_rectilinear():
+            pieces = polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
+            for piece in sorted(pieces, key=lambda p: (p.bbox().bottom, p.bbox().left)):
+                box = piece.bbox()
+                lines.append(f"{indent}RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+        else:
+            points = " ".join(f"{um(point.x)} {um(point.y)}" for point in polygon.each_point_hull())
+            lines.append(f"{indent}POLYGON {points} ;")
+    return lines
+
+
+def abstract(gds, cell_name, cell_class="core", directions=None, kit=layers.KIT):
+    try:
+        layers.check_kit(kit)
+    except ValueError as error:
+        raise LefError(str(error)) from None
+    if cell_class not in CLASSES:
+        raise LefError(f"cell class {cell_class} is not one of {', '.join(CLASSES)}")
+    directions = dict(directions or {})
+
+    layout, cell = read_cell(gds, cell_name)
+    box = size_of(layout, cell, cell_name)
+    pins = find_pins(layout, cell, cell_name, directions)
+
+    lines = [
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "UNITS",
+        f"  DATABASE MICRONS {round(1 / layers.DBU)} ;",
+        "END UNITS",
+        "",
+        f"MACRO {cell_name}",
+        f"  CLASS {CLASSES[cell_class]} ;",
+        "  ORIGIN 0.000 0.000 ;",
+        f"  FOREIGN {cell_name} 0.000 0.000 ;",
+        f"  SIZE {um(box.width())} BY {um(box.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {template.SITE_NAME} ;",
+    ]
+
+    for pin in sorted(pins):
+        lines.append(f"  PIN {pin}")
+        if pin in RAILS:
+            lines += ["    DIRECTION INOUT ;", f"    USE {RAILS[pin]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            lines += [f"    DIRECTION {directions[pin].upper()} ;", "    USE SIGNAL ;"]
+        lines.append("    PORT")
+        for metal, region in pins[pin].items():
+            lines.append(f"      LAYER {metal} ;")
+            lines += geometry(region, "        ")
+        lines += ["    END", f"  END {pin}"]
+
+    # drawn metal outside the pins
+    obstructions = []
+    for metal, drawing, pin_layer, _ in METALS:
+        rest = flat_region(layout, cell, drawing) - flat_region(layout, cell, pin_layer)
+        if not rest.is_empty():
+            obstructions.append(f"    LAYER {metal} ;")
+            obstructions += geometry(rest, "      ")
+    if obstructions:
+        lines += ["  OBS"] + obstructions + ["  END"]
+
+    lines += [f"END {cell_name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def write_lef(gds, cell, path, cell_class="core", directions=None, kit=layers.KIT):
+    text = abstract(gds, cell, cell_class, directions, kit)
+    folder = os.path.dirname(path)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as stream:
+        stream.write(text)
+    return path
+
+
+def write_site(path):
+    folder = os.path.dirname(path)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as stream:
+        stream.write(template.site_lef())
+    return path
+
+
+# COMMAND LINE
+
+def parse_directions(items):
+    directions = {}
+    for item in items:
+        pin, separator, direction = item.partition("=")
+        if not separator or not pin or not direction:
+            raise LefError(f"direction {item!r} is not of the form PIN=input|output|inout")
+        directions[pin] = direction
+    return directions
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m exlatch.lef", description="Write the LEF abstract of one cell.")
+    parser.add_argument("gds", nargs="?")
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("out", nargs="?")
+    parser.add_argument("--class", dest="cell_class", choices=sorted(CLASSES), default="core")
+    parser.add_argument("--kit", default=layers.KIT)
+    parser.add_argument("--direction", action="extend", nargs="+", default=[], metavar="PIN=DIRECTION")
+    parser.add_argument("--site", metavar="OUT", help="write the site LEF instead")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.site:
+            if args.gds or args.cell or args.out:
+                raise LefError("--site takes only the output file")
+            write_site(args.site)
+            return 0
+        if not (args.gds and args.cell and args.out):
+            raise LefError("give GDS CELL OUT, or --site OUT")
+        write_lef(args.gds, args.cell, args.out, args.cell_class, parse_directions(args.direction), args.kit)
+    except (LefError, OSError) as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+import os
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK = "ihp-sg13g2"
+NGSPICE = "ngspice"
+
+ERROR_PATTERNS = [
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"\bfailed!", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"\bfatal\b", re.IGNORECASE),
+]
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temperature: float
+
+
+CORNERS = {
+    corner.name: corner
+    for corner in (
+        Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
+        Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
+    )
+}
+
+
+# KIT FILES
+
+def kit_root(pdk=PDK):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    folder = Path(root) / pdk
+    if not folder.is_dir():
+        raise SimulationError(f"kit {pdk} not found under PDK_ROOT ({root})")
+    return folder
+
+
+def model_library(pdk=PDK):
+    path = kit_root(pdk) / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not path.is_file():
+        raise SimulationError(f"model library not found: {path}")
+    return path
+
+
+def osdi_lines(pdk=PDK):
+    path = kit_root(pdk) / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"kit .spiceinit not found: {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().lower().startswith("osdi")]
+    if not lines:
+        raise SimulationError(f"no osdi lines in {path}")
+    return lines
+
+
+# DECK
+
+def deck(title, corner, body, pdk=PDK):
+    if isinstance(corner, str):
+        corner = CORNERS[corner]
+    lines = [
+        title,
+        f".lib {model_library(pdk)} {corner.section}",
+        f".temp {corner.temperature:g}",
+        body.strip(),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# RUN
+
+def errors(text):
+    return [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+
+
+def measurements(text):
+    values = {}
+    inside = False
+    for line in text.splitlines():
+        if line.strip().startswith("Measurements for"):
+            inside = True
+            continue
+        if not inside:
+            continue
+        match = MEASURE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = match.group(2)
+        elif line.strip():
+            inside = False
+    return values
+
+
+def run(deck_text, root, measures, name="run", pdk=PDK, timeout=600):
+    """Run one deck in a fresh folder under root and return the named measures as floats."""
+    measures = [measure.lower() for measure in measures]
+    if not measures:
+        raise SimulationError("no measures requested")
+    spiceinit = osdi_lines(pdk) + ["set num_threads=1"]
+
+    Path(root).mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=root))
+    (folder / "deck.cir").write_text(deck_text)
+    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
+
+    # The kit's osdi lines name $PDK_ROOT/$PDK, which ngspice takes from the environment.
+    environment = dict(os.environ, PDK=pdk, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            [NGSPICE, "-b", "deck.cir"], cwd=folder, env=environment,
+            capture_output=True, text=True, timeout=timeout,
+        )
+    except FileNotFoundError as error:
+        raise SimulationError(f"{NGSPICE} not found on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran over {timeout} s in {folder}") from error
+    (folder / "ngspice.out").write_text(result.stdout)
+    (folder / "ngspice.err").write_text(result.stderr)
+
+    problems = errors(result.stdout) + errors(result.stderr)
+    if result.returncode != 0:
+        problems.insert(0, f"ngspice exited with {result.returncode}")
+    if problems:
+        raise SimulationError(f"ngspice failed in {folder}:\n" + "\n".join(problems[:20]))
+
+    found = measurements(result.stdout)
+    values = {}
+    for measure in measures:
+        if measure not in found:
+            raise SimulationError(f"measure {measure} missing from the output in {folder}")
+        try:
+            values[measure] = float(found[measure])
+        except ValueError:
+            raise SimulationError(f"measure {measure} is not a number ({found[measure]}) in {folder}") from None
+    return values

@@ -1,0 +1,183 @@
+"""Geometry shared by the Exlatch PCells, in um on the row template."""
+
+import math
+
+import klayout.db as db
+
+from exlatch import layers as L
+from exlatch import template as T
+
+STRAP_WIDTH = 0.21
+GRID = 0.005
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    layout = cell.layout()
+    index = layout.layer(*layer)
+    cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, layer, x, y, size):
+    half = size / 2
+    box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def contact_rows(bottom, top):
+    """Centres of a column of contacts on Activ from bottom to top, centred."""
+    usable = top - bottom - 2 * L.CNT_ACTIV_ENCLOSURE - L.CNT_SIZE
+    if usable < -1e-9:
+        raise ValueError(f"Activ {top - bottom:.3f} um is too narrow for a contact")
+    pitch = L.CNT_SIZE + L.CNT_SPACE
+    count = int(usable / pitch + 1e-9) + 1
+    middle = (bottom + top) / 2
+    first = middle - (count - 1) * pitch / 2
+    return [round(first + index * pitch, 3) for index in range(count)]
+
+
+def parse_lengths(text, count):
+    values = [float(item) for item in str(text).replace(" ", "").split(",") if item]
+    if len(values) == 1:
+        values = values * count
+    if len(values) != count:
+        raise ValueError(f"{len(values)} lengths given for {count} devices")
+    for value in values:
+        if value < L.GAT_WIDTH - 1e-9:
+            raise ValueError(f"gate length {value} um is below {L.GAT_WIDTH} um")
+    return values
+
+
+def activ_band(kind, width):
+    if kind == "n":
+        return T.NMOS_BOTTOM, T.NMOS_BOTTOM + width
+    if kind == "p":
+        return T.PMOS_TOP - width, T.PMOS_TOP
+    raise ValueError(f"device type {kind!r} is neither n nor p")
+
+
+def row(cell, kind, width, lengths, pitch, contacts=None, gate_contact="none"):
+    """A row of gates sharing diffusion: columns at 0, pitch, ...; gates between them.
+
+    Returns the drawn columns as {'contacts': [...], 'strap': (bottom, top)} by column index.
+    """
+    gates = len(lengths)
+    if width < L.ACT_WIDTH - 1e-9:
+        raise ValueError(f"width {width} um is below {L.ACT_WIDTH} um")
+    contacts = contacts if contacts is not None else [True] * (gates + 1)
+    if len(contacts) != gates + 1:
+        raise ValueError(f"{len(contacts)} contact flags for {gates + 1} diffusion columns")
+    for length in lengths:
+        if pitch / 2 - length / 2 - L.CNT_SIZE / 2 < L.CNT_SPACE_GATE - 1e-9:
+            raise ValueError(f"pitch {pitch} um leaves too little room between contact and a {length} um gate")
+        if pitch - length < L.GAT_SPACE - 1e-9:
+            raise ValueError(f"pitch {pitch} um is too tight for {length} um gates")
+    bottom, top = activ_band(kind, width)
+    end = L.CNT_SIZE / 2 + L.CNT_ACTIV_ENCLOSURE
+    left = min(-end, pitch / 2 - lengths[0] / 2 - L.ACT_EXTENSION)
+    right = max(gates * pitch + end, gates * pitch - pitch / 2 + lengths[-1] / 2 + L.ACT_EXTENSION)
+    box(cell, L.ACTIV, left, bottom, right, top)
+
+    # GATES
+    for index, length in enumerate(lengths):
+        x = (index + 0.5) * pitch
+        box(cell, L.GATPOLY, x - length / 2, bottom - L.GAT_ENDCAP, x + length / 2, top + L.GAT_ENDCAP)
+        if gate_contact == "channel":
+            gate_pad(cell, x, top + L.CNT_POLY_SPACE_ACTIV + L.CNT_SIZE / 2 if kind == "n"
+                     else bottom - L.CNT_POLY_SPACE_ACTIV - L.CNT_SIZE / 2, standalone=True)
+            y_from, y_to = (top, top + 0.3) if kind == "n" else (bottom - 0.3, bottom)
+            box(cell, L.GATPOLY, x - length / 2, y_from, x + length / 2, y_to)
+        elif gate_contact != "none":
+            raise ValueError(f"gate contact {gate_contact!r} is neither none nor channel")
+
+    # DIFFUSION CONTACTS
+    drawn = {}
+    rows = contact_rows(bottom, top)
+    for column, flag in enumerate(contacts):
+        if not flag:
+            continue
+        x = column * pitch
+        for y in rows:
+            square(cell, L.CONT, x, y, L.CNT_SIZE)
+        strap_bottom, strap_top = strap_extent(kind, rows)
+        box(cell, L.METAL1, x - STRAP_WIDTH / 2, strap_bottom, x + STRAP_WIDTH / 2, strap_top)
+        drawn[column] = {"contacts": rows, "strap": (strap_bottom, strap_top)}
+
+    if kind == "p":
+        box(cell, L.PSD, left - L.PSD_ENCLOSE_PACTIV_NWELL, bottom - L.PSD_ENCLOSE_PGATE,
+            right + L.PSD_ENCLOSE_PACTIV_NWELL, top + L.PSD_ENCLOSE_PGATE)
+    return drawn
+
+
+def strap_extent(kind, rows):
+    """Bottom and top of the Metal1 strap over a column of contacts."""
+    bottom = rows[0] - L.CNT_SIZE / 2 - L.M1_ENDCAP_CONT
+    top = rows[-1] + L.CNT_SIZE / 2 + L.M1_ENDCAP_CONT
+    shortfall = L.M1_AREA / STRAP_WIDTH - (top - bottom)
+    if shortfall > 0:
+        # grow toward the channel to meet the Metal1 area rule
+        grow = math.ceil(round(shortfall / GRID, 6)) * GRID
+        if kind == "n":
+            top = round(top + grow, 3)
+        else:
+            bottom = round(bottom - grow, 3)
+    return bottom, top
+
+
+def gate_pad(cell, x, y, standalone=False):
+    """A contact on GatPoly with its poly and Metal1 pads."""
+    half = L.CNT_SIZE / 2 + L.CNT_POLY_ENCLOSURE
+    box(cell, L.GATPOLY, x - half, y - half, x + half, y + half)
+    square(cell, L.CONT, x, y, L.CNT_SIZE)
+    if standalone:
+        # alone, the pad must meet the Metal1 area rule by itself
+        square(cell, L.METAL1, x, y, 0.31)
+
+
+def frame(cell, sites, left=True, right=True, inner=(), closed=False, contact_pitch=T.TAP_CONTACT_PITCH):
+    """Rails, tap bands and guard stripes over a span of sites."""
+    width = sites * T.SITE_WIDTH
+    top = T.ROW_HEIGHT
+
+    # RAILS
+    box(cell, L.METAL1, 0, -T.RAIL_HALF, width, T.RAIL_HALF)
+    box(cell, L.METAL1, 0, top - T.RAIL_HALF, width, top + T.RAIL_HALF)
+
+    # TAP BANDS
+    box(cell, L.ACTIV, -T.STRIPE_HALF, -T.TAP_HALF, width + T.STRIPE_HALF, T.TAP_HALF)
+    box(cell, L.PSD, -T.STRIPE_PSD_HALF, -T.TAP_PSD_HALF, width + T.STRIPE_PSD_HALF, T.TAP_PSD_HALF)
+    box(cell, L.ACTIV, -T.STRIPE_HALF, top - T.TAP_HALF, width + T.STRIPE_HALF, top + T.TAP_HALF)
+    if contact_pitch > 0:
+        count = int(width / contact_pitch + 1e-9)
+        for index in range(count):
+            x = (index + 0.5) * contact_pitch
+            square(cell, L.CONT, x, 0, L.CNT_SIZE)
+            square(cell, L.CONT, x, top, L.CNT_SIZE)
+
+    # WELL
+    box(cell, L.NWELL, -T.NWELL_OVERHANG, T.NWELL_BOTTOM, width + T.NWELL_OVERHANG, T.NWELL_TOP)
+
+    # GUARD STRIPES
+    columns = list(inner)
+    if left:
+        columns.append(0)
+    if right:
+        columns.append(sites)
+    for column in columns:
+        x = column * T.SITE_WIDTH
+        box(cell, L.ACTIV, x - T.STRIPE_HALF, 0, x + T.STRIPE_HALF, T.P_STRIPE_TOP)
+        box(cell, L.PSD, x - T.STRIPE_PSD_HALF, 0, x + T.STRIPE_PSD_HALF, T.P_STRIPE_TOP + L.PSD_ENCLOSE_PACTIV_PWELL)
+        box(cell, L.ACTIV, x - T.STRIPE_HALF, T.N_STRIPE_BOTTOM, x + T.STRIPE_HALF, top)
+    # stripes closer than pSD.b share one pSD
+    ordered = sorted(set(columns))
+    for one, two in zip(ordered, ordered[1:]):
+        gap = (two - one) * T.SITE_WIDTH - 2 * T.STRIPE_PSD_HALF
+        if gap < L.PSD_SPACE - 1e-9:
+            box(cell, L.PSD, one * T.SITE_WIDTH, 0, two * T.SITE_WIDTH, T.P_STRIPE_TOP + L.PSD_ENCLOSE_PACTIV_PWELL)
+    if closed:
+        first, last = (min(columns), max(columns)) if columns else (0, sites)
+        x1, x2 = first * T.SITE_WIDTH - T.STRIPE_HALF, last * T.SITE_WIDTH + T.STRIPE_HALF
+        box(cell, L.ACTIV, x1, T.P_STRIPE_TOP - 2 * T.STRIPE_HALF, x2, T.P_STRIPE_TOP)
+        box(cell, L.PSD, x1 - 0.03, T.P_STRIPE_TOP - 2 * T.STRIPE_HALF - 0.03, x2 + 0.03,
+            T.P_STRIPE_TOP + L.PSD_ENCLOSE_PACTIV_PWELL)
+        box(cell, L.ACTIV, x1, T.N_STRIPE_BOTTOM, x2, T.N_STRIPE_BOTTOM + 2 * T.STRIPE_HALF)
+
+    box(cell, L.PR_BOUNDARY, 0, 0, width, top)

@@ -1,0 +1,35 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO exl_fill_2
+  CLASS CORE SPACER ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN exl_fill_2 0.000 0.000 ;
+  SIZE 0.960 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE ExlSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 0.960 7.780 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.960 0.220 ;
+    END
+  END VSS
+END exl_fill_2
+
+END LIBRARY
