@@ -1,0 +1,10 @@
+# Registers the Exlatch PCell library in a running KLayout:
+#   klayout -e -rm exlatch/pcells/klayout_macro.py
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+
+from exlatch.pcells import register  # noqa: E402
+
+register()

@@ -1,0 +1,49 @@
+import pytest
+
+from exlatch import layers as L
+from exlatch import template as T
+
+
+def test_site_grid():
+    assert T.sites(0.96) == 2
+    assert T.sites(16.32) == 34
+    for width in (0.5, 0.47, 0.0):
+        with pytest.raises(ValueError):
+            T.sites(width)
+
+
+def test_height_is_whole_metal1_pitches():
+    assert round(T.ROW_HEIGHT / T.M1_PITCH, 9) == 18
+
+
+def test_bands_keep_the_kit_rules():
+    # pSD.j: NFET gate from the tap's pSD
+    assert T.NMOS_BOTTOM - T.TAP_PSD_HALF >= L.PSD_SPACE_NGATE - 1e-9
+    # pSD.i and pSD.d1: PFET pSD stays clear of the n+ tap
+    assert T.ROW_HEIGHT - T.TAP_HALF - (T.PMOS_TOP + L.PSD_ENCLOSE_PGATE) >= L.PSD_SPACE_NACTIV_NWELL - 1e-9
+    # NW.e, NW.f: stripes and the NWell edge
+    assert T.N_STRIPE_BOTTOM - T.NWELL_BOTTOM >= L.NW_ENCLOSE_NTIE - 1e-9
+    assert T.NWELL_BOTTOM - T.P_STRIPE_TOP >= L.NW_SPACE_PTIE - 1e-9
+    assert T.NWELL_TOP - (T.ROW_HEIGHT + T.TAP_HALF) >= L.NW_ENCLOSE_NTIE - 1e-9
+    # pSD.a on the stripe
+    assert 2 * T.STRIPE_PSD_HALF >= L.PSD_WIDTH - 1e-9
+
+
+def test_first_track_clears_the_rail():
+    # M1.e: 0.22 um from the 0.44 um rail
+    assert T.track_y(T.FIRST_TRACK) - 0.105 - T.RAIL_HALF >= L.M1_WIDE_SPACE
+    assert T.ROW_HEIGHT - T.RAIL_HALF - (T.track_y(T.LAST_TRACK) + 0.105) >= L.M1_WIDE_SPACE
+
+
+def test_site_lef_and_tracks():
+    text = T.site_lef()
+    assert "SITE ExlSite" in text and "SIZE 0.48 BY 7.56" in text
+    tracks = T.make_tracks().splitlines()
+    assert tracks[0] == "make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
+    assert len(tracks) == 5
+
+
+def test_kit_name():
+    assert L.check_kit("ihp-sg13g2") == "ihp-sg13g2"
+    with pytest.raises(ValueError, match="nokit"):
+        L.check_kit("nokit")

@@ -1,0 +1,70 @@
+# Exlatch
+
+Exlatch is a standard-cell library for IHP SG13G2 whose storage cells survive particle strikes that upset several nodes at once. The cells use the sg13_lv devices at 1.2 V on a row template of our own, 7.56 um tall, with guard bands in every cell. The plan of the first release is a quadruple-node-upset (QNU) resilient latch, a plain DICE latch for comparison, a flip-flop built from the QNU latch, a clock gate, a glitch-free clock mux and the row cells that a block needs.
+
+## Build and test
+
+```
+make setup all
+make test
+```
+
+The first command installs the Python packages (`requirements.txt`) and `make`, checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract into `build/`. The second runs the unit tests. `.ci/run` does both, then runs the sign-off and prints the pending list and the time of each step.
+
+Sign-off is the `signoff` command of the machine, which the project needs and does not contain:
+
+```
+signoff run signoff/exlatch.toml
+```
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`, which also holds every cell, spec row, study and fault of the release that is not built yet.
+
+The tools come with the machine: KLayout (and its Python module), xschem with the kit's symbols, ngspice 45 with the kit's OSDI models, Magic and Netgen (through `signoff`), and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest and the `klayout` module are installed from PyPI.
+
+## Cells
+
+| cell | function | ports | size (um) |
+|---|---|---|---|
+| exl_dicelat_1 | latch, transparent while GATE is high, one DICE cell | D, GATE, Q, VDD, VSS | 16.32 x 7.56 |
+| exl_tap_1 | well and substrate tap | VDD, VSS | 0.48 x 7.56 |
+| exl_fill_1, _2, _4, _8 | fill, with the tap bands of the template | VDD, VSS | 0.48 to 3.84 x 7.56 |
+
+The other cells of the release are listed in `signoff/pending` until they are built.
+
+## Template
+
+The site is `ExlSite`, 0.48 um by 7.56 um. `exlatch/template.py` holds the bands and tracks, and every PCell and cell script reads them from there.
+
+| y (um) | band |
+|---|---|
+| -0.22 to 0.22 | VSS rail on Metal1, p+ tap Activ from -0.15 to 0.15 |
+| 0.50 and up | NMOS Activ |
+| 1.26 to 6.30 | channel tracks on Metal1, 0.42 um apart |
+| 3.78 | NWell edge |
+| 7.00 and down | PMOS Activ |
+| 7.34 to 7.78 | VDD rail on Metal1, n+ tap Activ from 7.41 to 7.71 |
+
+Devices sit on columns of the 0.48 um grid, diffusion and gate columns in turn. Each diffusion column that must reach the channel climbs on Metal2, so inner Metal2 runs only vertically on diffusion columns. Gates climb on their own poly to a contact on their track, so gate columns and empty columns carry no Metal2 and pins are placed over two of them. Guard bands frame every cell: the tap bands under both rails and half-width stripes of p+ (below the NWell edge) and n+ (above it) on both side edges, which abutted cells share.
+
+## PCells
+
+The PCells are KLayout PCells in Python, registered as the library `Exlatch`: `Stack` (devices of one type sharing diffusion), `TransmissionGate` and `GuardRingFrame`. To place them in the KLayout editor, start it with the registering macro:
+
+```
+klayout -e -rm exlatch/pcells/klayout_macro.py
+```
+
+The library then appears in the library browser. Cell scripts in `cells/CELL/layout.py` place the PCells through `exlatch/assemble.py`, wire them and write a flat `build/gds/CELL.gds`.
+
+## Files
+
+| folder | holds |
+|---|---|
+| `exlatch/` | template, layers, PCells, assembler, LEF generator, netlister, ngspice helpers |
+| `cells/CELL/` | xschem schematic and symbol (the source of the netlist) and the layout script |
+| `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
+| `signoff/` | configuration, the locked limits and the pending list |
+| `doc/` | design review table |
+| `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for inputs taken from elsewhere |
+
+`make update-views` copies rebuilt LEF and tracks over the committed ones after a layout change.
