@@ -57,7 +57,7 @@ update-views: lef build/flow/make_tracks.tcl
 	cp build/flow/make_tracks.tcl flow/make_tracks.tcl
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: all
 	signoff run signoff/exlatch.toml
