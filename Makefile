@@ -3,6 +3,7 @@ export PYTHONPATH := $(CURDIR)
 
 ROW_CELLS := exl_tap_1 exl_fill_1 exl_fill_2 exl_fill_4 exl_fill_8 exl_dicelat_1
 CELLS := $(ROW_CELLS)
+DEVICE_CELLS := exl_dicelat_1
 LAYOUT_SOURCES := $(wildcard exlatch/*.py exlatch/pcells/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -16,7 +17,7 @@ LEF_ARGS_exl_fill_4 := --class spacer
 LEF_ARGS_exl_fill_8 := --class spacer
 LEF_ARGS_exl_dicelat_1 := --direction D=input GATE=input Q=output
 
-.PHONY: all setup gds netlists lef views test signoff update-views clean
+.PHONY: all setup gds netlists lef extract test signoff update-views clean
 
 all: gds netlists lef build/flow/make_tracks.tcl
 
@@ -46,6 +47,12 @@ build/lef/%.lef: build/gds/%.gds exlatch/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m exlatch.lef $< $* $@ $(LEF_ARGS_$*)
 
+# EXTRACTED NETLISTS
+extract: $(DEVICE_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/exlatch.toml
+	signoff extract signoff/exlatch.toml $*
+
 # BLOCK TRACKS
 build/flow/make_tracks.tcl: exlatch/template.py
 	@mkdir -p $(@D)
@@ -56,7 +63,7 @@ update-views: lef build/flow/make_tracks.tcl
 	cp build/lef/*.lef lef/
 	cp build/flow/make_tracks.tcl flow/make_tracks.tcl
 
-test:
+test: extract
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: all

@@ -79,7 +79,7 @@ The first landing holds the template, the Stack, TransmissionGate and GuardRingF
      - The single d_n net must write ten contested nodes at the slow corner, and its upset near the closing edge writes every DICE.
      - medium
      - Six input inverters from D, one per DICE and one for the output path, each sized to write at the slow corner.
-     - ``tests/test_dicelat_write.py`` writes 0 and 1 into exl_dicelat_1 at mos_ss, 1.08 V, 125 C within a 2 ns transparent phase on the schematic netlist and checks every storage net. The QNU latch's six inverters follow in step 2.
+     - ``tests/test_dicelat_write.py`` writes 0 and 1 into exl_dicelat_1 at mos_ss, 1.08 V, 125 C within a 2 ns transparent phase on the schematic netlist and on the netlist that ``signoff extract`` writes, and checks every storage net. The QNU latch's six inverters follow in step 2.
    * - 11
      - CI too slow for 2 cores
      - 47 minutes on 8 cores is about 140 on 2, and recounting the ngspice runs made it worse.

@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from exlatch import netlist, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CELL = "exl_dicelat_1"
 CORNER = ngspice.CORNERS["slow_1p08V_125C"]
@@ -16,9 +20,14 @@ TURN = 0.2e-9                  # D moves against the stored value after the clos
 STOP = 7.5e-9
 
 
-@pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    return netlist.netlist(CELL, tmp_path_factory.mktemp("netlist"))
+@pytest.fixture(scope="module", params=["schematic", "extracted"])
+def cell_netlist(request, tmp_path_factory):
+    if request.param == "schematic":
+        return netlist.netlist(CELL, tmp_path_factory.mktemp("netlist"))
+    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make extract first")
+    return path
 
 
 def pwl(points):
@@ -65,8 +74,8 @@ def bench(path, first, second):
 
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
-def test_write_slow_corner(schematic, tmp_path, first, second):
-    body, measures = bench(schematic, first, second)
+def test_write_slow_corner(cell_netlist, tmp_path, first, second):
+    body, measures = bench(cell_netlist, first, second)
     text = ngspice.deck(f"{CELL} write {first} then {second}", CORNER, body)
     values = ngspice.run(text, tmp_path, measures, name="write")
 

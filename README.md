@@ -9,7 +9,7 @@ make setup all
 make test
 ```
 
-The first command installs the Python packages (`requirements.txt`) and `make`, checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract into `build/`. The second runs the unit tests. `.ci/run` does both, then runs the sign-off and prints the pending list and the time of each step.
+The first command installs the Python packages (`requirements.txt`) and `make`, checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. `.ci/run` does both, then runs the sign-off and prints the pending list and the time of each step.
 
 Sign-off is the `signoff` command of the machine, which the project needs and does not contain:
 
