@@ -1,156 +1,210 @@
 """Placing Exlatch PCells on the template and wiring them through the middle channel."""
 
+import math
+
 import klayout.db as db
 
 from exlatch import layers as L
 from exlatch import template as T
 from exlatch.pcells import LIBRARY_NAME, draw, register
 
-RAILS = {"n": "VSS", "p": "VDD"}
+RAILS = ("VSS", "VDD")
 VIA_HALF = L.VIA1_SIZE / 2
 TRACK_HALF = VIA_HALF + L.M1_ENCLOSE_VIA1          # 0.105
 TRACK_END = VIA_HALF + L.M1_ENDCAP_VIA1            # 0.145
 M2_HALF = L.M2_WIDTH / 2
 M2_END = VIA_HALF + L.M2_ENDCAP_VIA1
+M2_CLEAR = L.M2_WIDTH + L.M2_SPACE                 # centre to centre, inner Metal2 to a routing track
 PAD_HALF = L.CNT_SIZE / 2 + L.CNT_POLY_ENCLOSURE   # 0.15
+EDGE_MARGIN = draw.STRAP_WIDTH / 2 + 0.045 + L.PSD_SPACE_NACTIV + T.STRIPE_PSD_HALF  # contact column to the side edge
+ISLAND_GAP = 2 * (L.CNT_SIZE / 2 + L.CNT_ACTIV_ENCLOSURE) + L.ACT_SPACE  # 0.51 between end columns of two islands
 
 
 class LayoutError(ValueError):
     pass
 
 
+def key(x):
+    return int(round(x * 1000))
+
+
 class Assembly:
-    """One cell: a guard frame, rows of devices on columns, tracks in the channel."""
+    """One cell: a guard frame, rows of devices on diffusion and gate columns, tracks in the channel."""
 
     def __init__(self, name, sites, inner_stripes=()):
         self.name = name
         self.sites = sites
+        self.width = sites * T.SITE_WIDTH
         self.layout = db.Layout()
         self.layout.dbu = L.DBU
         register()
         self.top = self.layout.create_cell(name)
-        self.columns = {}          # index -> {"n"/"p": side record, "kind": diffusion|gate}
-        self.tracks = {}           # track -> [(net, first, last)]
-        self.pins = []             # (net, first column, last column)
-        self.pads = {}             # gate column -> [(side, y)]
+        self.records = {}          # x in nm -> column record
+        self.order = None          # column x in nm, left to right, once routing starts
+        self.tracks = {}           # track -> [(net, left x, right x)]
+        self.pins = []             # (net, track)
+        self.pads = {}             # gate column -> [y]
         self.vias = {}             # diffusion column -> [(net, y)]
-        self.place("GuardRingFrame", 0, columns=sites, inner=",".join(str(item) for item in inner_stripes))
+        self.links = set()         # diffusion columns joined on Metal1
+        self.place("GuardRingFrame", 0.0, columns=sites, inner=",".join(str(item) for item in inner_stripes))
 
     # PLACEMENT
-    def place(self, pcell, column, **parameters):
+    def place(self, pcell, x, **parameters):
         variant = self.layout.create_cell(pcell, LIBRARY_NAME, parameters)
         if variant is None:
             raise LayoutError(f"PCell {pcell} is not in the {LIBRARY_NAME} library")
-        self.top.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(T.column_x(column), 0)))
+        self.top.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, 0)))
 
-    def row(self, kind, column, width, nets, lengths="0.13"):
-        """Devices of one type from column on: nets lists diffusion, gate, diffusion, ..."""
+    def stack(self, x, n=None, p=None):
+        """NMOS and PMOS rows on shared columns from x; n and p are (width, nets, lengths).
+
+        nets lists diffusion, gate, diffusion, ... Returns the x of every diffusion column.
+        """
+        sides = {kind: side for kind, side in (("n", n), ("p", p)) if side is not None}
+        gates = {len(side[1]) // 2 for side in sides.values()}
+        if not sides or len(gates) != 1:
+            raise LayoutError(f"{self.name}: the rows at {x} need the same number of gates")
+        count = gates.pop()
+        lengths = {kind: draw.parse_lengths(side[2] if len(side) > 2 else "0.13", count) for kind, side in sides.items()}
+        pitches = [max(draw.min_pitch(values[index]) for values in lengths.values()) for index in range(count)]
+        for kind, side in sides.items():
+            self.place("Stack", x, kind=kind, devices=count, w=side[0],
+                       l=",".join(str(value) for value in lengths[kind]),
+                       pitches=",".join(str(value) for value in pitches))
+            self._register(kind, x, side[0], side[1], lengths[kind], pitches)
+        return self._diffusion_columns(x, pitches)
+
+    def gate(self, x, width_n, width_p, nets_n, nets_p, length=0.13):
+        """A transmission gate: NMOS and PMOS on the same two diffusion columns."""
+        self.place("TransmissionGate", x, w_n=width_n, w_p=width_p, l=length)
+        pitches = draw.pitch_list([length])
+        self._register("n", x, width_n, nets_n, [length], pitches)
+        self._register("p", x, width_p, nets_p, [length], pitches)
+        return self._diffusion_columns(x, pitches)
+
+    @staticmethod
+    def _diffusion_columns(x, pitches):
+        columns = [round(x, 3)]
+        for pitch in pitches:
+            columns.append(round(columns[-1] + pitch, 3))
+        return columns
+
+    def _register(self, kind, x, width, nets, lengths, pitches):
+        if self.order is not None:
+            raise LayoutError(f"{self.name}: devices placed after routing started")
         if len(nets) % 2 != 1 or len(nets) < 3:
             raise LayoutError(f"{self.name}: a row needs diffusion, gate, diffusion nets, got {nets}")
-        devices = len(nets) // 2
-        length_list = draw.parse_lengths(lengths, devices)
-        self.place("Stack", column, kind=kind, devices=devices, w=width,
-                   l=",".join(str(value) for value in length_list), pitch=2 * T.COLUMN)
-        self._register(kind, column, width, nets, length_list)
-
-    def gate(self, column, width_n, width_p, nets_n, nets_p, length=0.13):
-        """A transmission gate: NMOS and PMOS sharing their columns."""
-        self.place("TransmissionGate", column, w_n=width_n, w_p=width_p, l=length, pitch=2 * T.COLUMN)
-        self._register("n", column, width_n, nets_n, [length])
-        self._register("p", column, width_p, nets_p, [length])
-
-    def _register(self, kind, column, width, nets, lengths):
         bottom, top = draw.activ_band(kind, width)
         rows = draw.contact_rows(bottom, top)
-        for offset, net in enumerate(nets):
-            index = column + offset
-            record = self.columns.setdefault(index, {})
-            role = "diffusion" if offset % 2 == 0 else "gate"
-            if record.get("role", role) != role:
-                raise LayoutError(f"{self.name}: column {index} is both diffusion and gate")
-            record["role"] = role
+        diffusion = self._diffusion_columns(x, pitches)
+        positions = []
+        for index, column in enumerate(diffusion):
+            positions.append(("diffusion", column, nets[2 * index], None))
+            if index < len(lengths):
+                positions.append(("gate", round(column + pitches[index] / 2, 3), nets[2 * index + 1], lengths[index]))
+        if diffusion[0] - EDGE_MARGIN < -1e-9 or diffusion[-1] + EDGE_MARGIN > self.width + 1e-9:
+            raise LayoutError(f"{self.name}: devices from {diffusion[0]} to {diffusion[-1]} um are too near a side edge")
+        for role, column, net, length in positions:
+            record = self.records.setdefault(key(column), {"x": column, "role": role})
+            if record["role"] != role:
+                raise LayoutError(f"{self.name}: {column} um is both a diffusion and a gate column")
             if kind in record and record[kind]["net"] != net:
-                raise LayoutError(f"{self.name}: column {index} {kind} side holds {record[kind]['net']} and {net}")
+                raise LayoutError(f"{self.name}: {column} um {kind} side holds {record[kind]['net']} and {net}")
             side = {"net": net, "activ": (bottom, top)}
             if role == "diffusion":
                 side["strap"] = draw.strap_extent(kind, rows)
                 side["via"] = rows[-1] if kind == "n" else rows[0]
             else:
-                side["length"] = lengths[offset // 2]
+                side["length"] = length
             record[kind] = side
+
+    # COLUMNS
+    def column(self, index):
+        if self.order is None:
+            self.order = sorted(self.records)
+            for left, right in zip(self.order, self.order[1:]):
+                if right - left < 250:
+                    raise LayoutError(f"{self.name}: columns at {left / 1000} and {right / 1000} um overlap")
+        if not 0 <= index < len(self.order):
+            raise LayoutError(f"{self.name}: there is no column {index}")
+        return self.records[self.order[index]]
+
+    def columns(self):
+        """Index, x, role and nets of every column, for reading a cell script."""
+        self.column(0)
+        return [(index, self.records[item]["x"], self.records[item]["role"],
+                 [self.records[item][kind]["net"] for kind in ("n", "p") if kind in self.records[item]])
+                for index, item in enumerate(self.order)]
 
     # ROUTING
     def route(self, net, track, columns, reach=()):
-        """A Metal1 track segment of net over the given columns, tapped at each; reach only extends it."""
+        """A Metal1 track segment of net over the given column indices, tapped at each; reach only extends it."""
         if not T.FIRST_TRACK <= track <= T.LAST_TRACK:
             raise LayoutError(f"{self.name}: track {track} is outside the channel")
-        first, last = min(list(columns) + list(reach)), max(list(columns) + list(reach))
-        for other, start, end in self.tracks.get(track, []):
-            if not (last < start or first > end):
-                raise LayoutError(f"{self.name}: {net} and {other} overlap on track {track}")
-        self.tracks.setdefault(track, []).append((net, first, last))
+        xs = [self.column(index)["x"] for index in list(columns) + list(reach)]
+        self._segment(net, track, min(xs) - TRACK_END, max(xs) + TRACK_END)
         y = T.track_y(track)
-        for column in columns:
-            record = self.columns.get(column)
-            if record is None:
-                raise LayoutError(f"{self.name}: {net} taps empty column {column}")
+        for index in columns:
+            record = self.column(index)
             sides = [kind for kind in ("n", "p") if kind in record and record[kind]["net"] == net]
             if not sides:
-                raise LayoutError(f"{self.name}: column {column} carries no {net}")
+                raise LayoutError(f"{self.name}: column {index} carries no {net}")
             if record["role"] == "diffusion":
-                self.vias.setdefault(column, []).append((net, y))
+                self.vias.setdefault(key(record["x"]), []).append((net, y))
             else:
-                self._gate_tap(column, record, sides, y)
-        draw.box(self.top, L.METAL1, T.column_x(first) - TRACK_END, y - TRACK_HALF,
-                 T.column_x(last) + TRACK_END, y + TRACK_HALF)
+                self._gate_tap(index, record, sides, y)
 
-    def _gate_tap(self, column, record, sides, y):
-        x = T.column_x(column)
+    def _segment(self, net, track, left, right):
+        for other, start, end in self.tracks.get(track, []):
+            if other != net and right + L.M1_SPACE > start + 1e-9 and left - L.M1_SPACE < end - 1e-9:
+                raise LayoutError(f"{self.name}: {net} and {other} overlap on track {track}")
+        self.tracks.setdefault(track, []).append((net, left, right))
+        y = T.track_y(track)
+        draw.box(self.top, L.METAL1, left, y - TRACK_HALF, right, y + TRACK_HALF)
+
+    def _gate_tap(self, index, record, sides, y):
+        x = record["x"]
         for kind in sides:
             bottom, top = record[kind]["activ"]
             length = record[kind]["length"]
             if kind == "n":
                 if y - L.CNT_SIZE / 2 - top < L.CNT_POLY_SPACE_ACTIV - 1e-9:
-                    raise LayoutError(f"{self.name}: gate contact at column {column} is too close to NMOS Activ")
+                    raise LayoutError(f"{self.name}: gate contact at column {index} is too close to NMOS Activ")
                 draw.box(self.top, L.GATPOLY, x - length / 2, top, x + length / 2, y)
             else:
                 if bottom - (y + L.CNT_SIZE / 2) < L.CNT_POLY_SPACE_ACTIV - 1e-9:
-                    raise LayoutError(f"{self.name}: gate contact at column {column} is too close to PMOS Activ")
+                    raise LayoutError(f"{self.name}: gate contact at column {index} is too close to PMOS Activ")
                 draw.box(self.top, L.GATPOLY, x - length / 2, y, x + length / 2, bottom)
         if len(sides) == 2:
             draw.box(self.top, L.GATPOLY, x - record["n"]["length"] / 2, record["n"]["activ"][1],
                      x + record["n"]["length"] / 2, record["p"]["activ"][0])
-        pads = self.pads.setdefault(column, [])
-        for kind, other in pads:
+        pads = self.pads.setdefault(key(x), [])
+        for other in pads:
             if abs(other - y) < 2 * PAD_HALF + L.GAT_SPACE - 1e-9:
-                raise LayoutError(f"{self.name}: gate pads at column {column} are too close")
-        pads.extend((kind, y) for kind in sides)
+                raise LayoutError(f"{self.name}: gate pads at column {index} are too close")
+        pads.append(y)
         draw.gate_pad(self.top, x, y)
 
-    def pin(self, net, track, first, last):
-        """A signal pin on the net's track, reachable from the Metal2 tracks of first and last."""
-        y = T.track_y(track)
-        x1, x2 = T.column_x(first) - TRACK_END, T.column_x(last) + TRACK_END
-        if not any(name == net and start <= first and last <= end for name, start, end in self.tracks.get(track, [])):
-            raise LayoutError(f"{self.name}: pin {net} is not on a {net} segment of track {track}")
-        draw.box(self.top, L.METAL1_PIN, x1, y - TRACK_HALF, x2, y + TRACK_HALF)
-        self._text(L.METAL1_TEXT, net, (x1 + x2) / 2, y)
-        self.pins.append((net, first, last))
+    def link(self, index):
+        """Join the NMOS and PMOS straps of a diffusion column on Metal1; no track may cross it."""
+        record = self.column(index)
+        if record["role"] != "diffusion" or {record.get(kind, {}).get("net") for kind in ("n", "p")} != {record["n"]["net"]}:
+            raise LayoutError(f"{self.name}: column {index} has no one net on both sides to link")
+        self.links.add(key(record["x"]))
 
-    def label(self, net, track=None, column=None):
-        """Name an inner net in the top cell, on its track or its diffusion strap."""
-        if track is not None:
-            for name, start, end in self.tracks.get(track, []):
-                if name == net:
-                    self._text(L.METAL1_TEXT, net, (T.column_x(start) + T.column_x(end)) / 2, T.track_y(track))
-                    return
-            raise LayoutError(f"{self.name}: no {net} on track {track}")
-        record = self.columns.get(column, {})
-        for kind in ("n", "p"):
-            if kind in record and record[kind]["net"] == net and record["role"] == "diffusion":
-                self._text(L.METAL1_TEXT, net, T.column_x(column), sum(record[kind]["strap"]) / 2)
+    def pin(self, net, track):
+        """A signal pin on the net's track, placed over two Metal2 routing tracks that no inner Metal2 comes near."""
+        if not any(name == net for name, _, _ in self.tracks.get(track, [])):
+            raise LayoutError(f"{self.name}: pin {net} has no segment on track {track}")
+        self.pins.append((net, track))
+
+    def label(self, net, track):
+        """Name an inner net in the top cell, on its track."""
+        for name, left, right in self.tracks.get(track, []):
+            if name == net:
+                self._text(L.METAL1_TEXT, net, round((left + right) / 2, 3), T.track_y(track))
                 return
-        raise LayoutError(f"{self.name}: no {net} strap at column {column}")
+        raise LayoutError(f"{self.name}: no {net} on track {track}")
 
     def _text(self, layer, text, x, y):
         index = self.layout.layer(*layer)
@@ -159,93 +213,138 @@ class Assembly:
     # FINISHING
     def finish(self, path):
         self._rails()
-        self._verticals()
+        inner = self._verticals()
+        self._links()
         self._check_tracks()
+        self._place_pins(inner)
         self._psd()
         self._power_pins()
         self.top.flatten(True)
         self.layout.cleanup()
         self.layout.write(str(path))
 
+    def _diffusions(self):
+        return [record for record in self.records.values() if record["role"] == "diffusion"]
+
     def _rails(self):
-        for index, record in self.columns.items():
-            if record["role"] != "diffusion":
-                continue
-            x = T.column_x(index)
+        for record in self._diffusions():
+            x = record["x"]
             if record.get("n", {}).get("net") == "VSS":
                 draw.box(self.top, L.METAL1, x - 0.105, 0, x + 0.105, record["n"]["strap"][1])
             if record.get("p", {}).get("net") == "VDD":
                 draw.box(self.top, L.METAL1, x - 0.105, record["p"]["strap"][0], x + 0.105, T.ROW_HEIGHT)
 
     def _verticals(self):
-        pin_columns = {column for _, first, last in self.pins for column in (first, last)}
-        for index, record in sorted(self.columns.items()):
-            if record["role"] != "diffusion":
+        """Metal2 on every diffusion column that joins its two sides or reaches a track; returns their x."""
+        inner = []
+        for record in sorted(self._diffusions(), key=lambda item: item["x"]):
+            x = record["x"]
+            nets = {record[kind]["net"] for kind in ("n", "p") if kind in record} - set(RAILS)
+            taps = self.vias.get(key(x), [])
+            if key(x) in self.links:
+                if taps:
+                    raise LayoutError(f"{self.name}: linked column at {x} um also taps a track")
                 continue
-            nets = {record[kind]["net"] for kind in ("n", "p") if kind in record} - {"VSS", "VDD"}
-            taps = self.vias.get(index, [])
             if len(nets) > 1:
                 if taps:
-                    raise LayoutError(f"{self.name}: column {index} joins {sorted(nets)} but only one may take Metal2")
+                    raise LayoutError(f"{self.name}: column at {x} um joins {sorted(nets)} but only one may take Metal2")
                 continue
             ends = [(kind, record[kind]["via"]) for kind in ("n", "p")
-                    if kind in record and record[kind]["net"] not in ("VSS", "VDD")]
+                    if kind in record and record[kind]["net"] not in RAILS]
             points = [y for _, y in ends] + [y for _, y in taps]
             if len(points) < 2:
                 continue
-            if index in pin_columns:
-                raise LayoutError(f"{self.name}: inner Metal2 at pin column {index}")
-            x = T.column_x(index)
             for kind, y in ends:
                 draw.box(self.top, L.METAL1, x - 0.105, y - TRACK_END, x + 0.105, y + TRACK_END)
                 draw.square(self.top, L.VIA1, x, y, L.VIA1_SIZE)
             for _, y in taps:
                 draw.square(self.top, L.VIA1, x, y, L.VIA1_SIZE)
             draw.box(self.top, L.METAL2, x - M2_HALF, min(points) - M2_END, x + M2_HALF, max(points) + M2_END)
-            for kind, y in ends:
-                strap = record[kind]["strap"]
-                for _, track_y in taps:
-                    if kind == "n" and track_y - TRACK_HALF < max(strap[1], y + TRACK_END) + L.M1_SPACE - 1e-9:
-                        raise LayoutError(f"{self.name}: track at {track_y} meets the NMOS strap of column {index}")
-                    if kind == "p" and track_y + TRACK_HALF > min(strap[0], y - TRACK_END) - L.M1_SPACE + 1e-9:
-                        raise LayoutError(f"{self.name}: track at {track_y} meets the PMOS strap of column {index}")
+            inner.append(x)
+        return inner
+
+    def _links(self):
+        for item in self.links:
+            record = self.records[item]
+            x = record["x"]
+            draw.box(self.top, L.METAL1, x - 0.105, record["n"]["strap"][0], x + 0.105, record["p"]["strap"][1])
+            for track, segments in self.tracks.items():
+                for net, left, right in segments:
+                    if net != record["n"]["net"] and left - L.M1_SPACE < x + 0.105 and right + L.M1_SPACE > x - 0.105:
+                        raise LayoutError(f"{self.name}: {net} on track {track} crosses the linked column at {x} um")
+
+    def _blocked(self, kind, record):
+        low, high = record[kind]["strap"]
+        if record[kind]["net"] not in RAILS and (key(record["x"]) in self.vias or key(record["x"]) in self.links
+                                                 or self._joined(record)):
+            via = record[kind]["via"]
+            low, high = min(low, via - TRACK_END), max(high, via + TRACK_END)
+        if kind == "n" and record[kind]["net"] == "VSS":
+            low = 0
+        if kind == "p" and record[kind]["net"] == "VDD":
+            high = T.ROW_HEIGHT
+        return low, high
+
+    @staticmethod
+    def _joined(record):
+        nets = [record[kind]["net"] for kind in ("n", "p") if kind in record]
+        return len(nets) == 2 and nets[0] == nets[1] and nets[0] not in RAILS
 
     def _check_tracks(self):
         for track, segments in self.tracks.items():
             y = T.track_y(track)
-            for net, first, last in segments:
-                for index in range(first, last + 1):
-                    record = self.columns.get(index, {})
-                    if record.get("role") != "diffusion":
+            for net, left, right in segments:
+                for record in self._diffusions():
+                    if not left - 0.105 - L.M1_SPACE < record["x"] < right + 0.105 + L.M1_SPACE:
                         continue
                     for kind in ("n", "p"):
                         if kind not in record:
                             continue
-                        low, high = record[kind]["strap"]
-                        if record[kind]["net"] not in ("VSS", "VDD") and index in self.vias:
-                            via = record[kind]["via"]
-                            low, high = min(low, via - TRACK_END), max(high, via + TRACK_END)
-                        if kind == "n" and record[kind]["net"] == "VSS":
-                            low = 0
-                        if kind == "p" and record[kind]["net"] == "VDD":
-                            high = T.ROW_HEIGHT
+                        low, high = self._blocked(kind, record)
                         if y + TRACK_HALF > low - L.M1_SPACE + 1e-9 and y - TRACK_HALF < high + L.M1_SPACE - 1e-9:
-                            raise LayoutError(f"{self.name}: {net} on track {track} crosses the strap at column {index}")
+                            raise LayoutError(f"{self.name}: {net} on track {track} crosses the strap at {record['x']} um")
+
+    def _place_pins(self, inner):
+        taken = set()
+        for net, track in self.pins:
+            y = T.track_y(track)
+            own = [(left, right) for name, left, right in self.tracks[track] if name == net]
+            free = [index for index in range(1, self.sites)
+                    if index not in taken
+                    and all(abs(index * T.COLUMN - x) >= M2_CLEAR - 1e-9 for x in inner)]
+            best = None
+            for first, second in zip(free, free[1:]):
+                if second != first + 1:
+                    continue
+                left, right = first * T.COLUMN - TRACK_END, second * T.COLUMN + TRACK_END
+                if any(name != net and right + L.M1_SPACE > start + 1e-9 and left - L.M1_SPACE < end - 1e-9
+                       for name, start, end in self.tracks[track]):
+                    continue
+                reach = min(max(0.0, start - right, left - end) for start, end in own)
+                if best is None or reach < best[0]:
+                    best = (reach, first, second, left, right)
+            if best is None:
+                raise LayoutError(f"{self.name}: no two free Metal2 tracks for pin {net} on track {track}")
+            _, first, second, left, right = best
+            join = min(own, key=lambda item: max(0.0, item[0] - right, left - item[1]))
+            self._segment(net, track, min(left, join[0]), max(right, join[1]))
+            draw.box(self.top, L.METAL1_PIN, left, y - TRACK_HALF, right, y + TRACK_HALF)
+            self._text(L.METAL1_TEXT, net, round((left + right) / 2, 3), y)
+            taken.update((first, second))
 
     def _psd(self):
-        psd = self.layout.layer(*L.PSD)
-        boxes = [db.DBox(T.column_x(index) - 0.48, record["p"]["activ"][0] - L.PSD_ENCLOSE_PGATE,
-                         T.column_x(index) + 0.48, T.PMOS_TOP + L.PSD_ENCLOSE_PGATE)
-                 for index, record in self.columns.items() if "p" in record]
+        boxes = [(record["x"], record["p"]["activ"][0]) for record in self.records.values() if "p" in record]
         if boxes:
-            region = db.DBox()
-            for item in boxes:
-                region += item
-            self.top.shapes(psd).insert(db.DBox(region.left + 0.48 - 0.15 - L.PSD_ENCLOSE_PACTIV_NWELL, region.bottom,
-                                                region.right - 0.48 + 0.15 + L.PSD_ENCLOSE_PACTIV_NWELL, region.top))
+            margin = 0.15 + L.PSD_ENCLOSE_PACTIV_NWELL
+            draw.box(self.top, L.PSD, min(x for x, _ in boxes) - margin, min(y for _, y in boxes) - L.PSD_ENCLOSE_PGATE,
+                     max(x for x, _ in boxes) + margin, T.PMOS_TOP + L.PSD_ENCLOSE_PGATE)
 
     def _power_pins(self):
-        width = self.sites * T.SITE_WIDTH
         for net, y in (("VSS", 0.0), ("VDD", T.ROW_HEIGHT)):
-            draw.box(self.top, L.METAL1_PIN, 0, y - T.RAIL_HALF, width, y + T.RAIL_HALF)
-            self._text(L.METAL1_TEXT, net, width / 2, y)
+            draw.box(self.top, L.METAL1_PIN, 0, y - T.RAIL_HALF, self.width, y + T.RAIL_HALF)
+            self._text(L.METAL1_TEXT, net, round(self.width / 2, 3), y)
+
+
+def sites_for(right):
+    """Sites needed for devices whose last contact column is at right."""
+    return math.ceil(round((right + EDGE_MARGIN) / T.SITE_WIDTH, 6))

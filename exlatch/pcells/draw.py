@@ -54,31 +54,56 @@ def activ_band(kind, width):
     raise ValueError(f"device type {kind!r} is neither n nor p")
 
 
-def row(cell, kind, width, lengths, pitch, contacts=None, gate_contact="none"):
-    """A row of gates sharing diffusion: columns at 0, pitch, ...; gates between them.
+def min_pitch(length):
+    """Least distance between two contacted diffusion columns around one gate."""
+    raw = length + 2 * L.CNT_SPACE_GATE + L.CNT_SIZE
+    return round(math.ceil(round(raw / (2 * GRID), 6)) * 2 * GRID, 3)
 
-    Returns the drawn columns as {'contacts': [...], 'strap': (bottom, top)} by column index.
+
+def pitch_list(lengths, pitch=0.0, pitches=None):
+    """Diffusion-to-diffusion distance for each gate: given, uniform, or the least."""
+    if pitches:
+        values = [float(item) for item in pitches]
+    elif pitch > 0:
+        values = [pitch] * len(lengths)
+    else:
+        values = [min_pitch(length) for length in lengths]
+    if len(values) != len(lengths):
+        raise ValueError(f"{len(values)} pitches given for {len(lengths)} gates")
+    return values
+
+
+def row(cell, kind, width, lengths, pitches, contacts=None, gate_contact="none"):
+    """A row of gates sharing diffusion: diffusion columns from x = 0, pitches apart, gates between.
+
+    Returns the x of every diffusion column.
     """
     gates = len(lengths)
     if width < L.ACT_WIDTH - 1e-9:
         raise ValueError(f"width {width} um is below {L.ACT_WIDTH} um")
+    if len(pitches) != gates:
+        raise ValueError(f"{len(pitches)} pitches for {gates} gates")
     contacts = contacts if contacts is not None else [True] * (gates + 1)
     if len(contacts) != gates + 1:
         raise ValueError(f"{len(contacts)} contact flags for {gates + 1} diffusion columns")
-    for length in lengths:
-        if pitch / 2 - length / 2 - L.CNT_SIZE / 2 < L.CNT_SPACE_GATE - 1e-9:
-            raise ValueError(f"pitch {pitch} um leaves too little room between contact and a {length} um gate")
-        if pitch - length < L.GAT_SPACE - 1e-9:
-            raise ValueError(f"pitch {pitch} um is too tight for {length} um gates")
+    columns = [0.0]
+    for pitch in pitches:
+        columns.append(round(columns[-1] + pitch, 3))
+    centres = [(columns[index] + columns[index + 1]) / 2 for index in range(gates)]
+    for index, length in enumerate(lengths):
+        room = pitches[index] / 2 - length / 2 - L.CNT_SIZE / 2
+        if (contacts[index] or contacts[index + 1]) and room < L.CNT_SPACE_GATE - 1e-9:
+            raise ValueError(f"pitch {pitches[index]} um leaves too little room between contact and a {length} um gate")
+        if index and centres[index] - centres[index - 1] - (length + lengths[index - 1]) / 2 < L.GAT_SPACE - 1e-9:
+            raise ValueError(f"gates {index - 1} and {index} are closer than {L.GAT_SPACE} um")
     bottom, top = activ_band(kind, width)
     end = L.CNT_SIZE / 2 + L.CNT_ACTIV_ENCLOSURE
-    left = min(-end, pitch / 2 - lengths[0] / 2 - L.ACT_EXTENSION)
-    right = max(gates * pitch + end, gates * pitch - pitch / 2 + lengths[-1] / 2 + L.ACT_EXTENSION)
+    left = min(-end, centres[0] - lengths[0] / 2 - L.ACT_EXTENSION)
+    right = max(columns[-1] + end, centres[-1] + lengths[-1] / 2 + L.ACT_EXTENSION)
     box(cell, L.ACTIV, left, bottom, right, top)
 
     # GATES
-    for index, length in enumerate(lengths):
-        x = (index + 0.5) * pitch
+    for x, length in zip(centres, lengths):
         box(cell, L.GATPOLY, x - length / 2, bottom - L.GAT_ENDCAP, x + length / 2, top + L.GAT_ENDCAP)
         if gate_contact == "channel":
             gate_pad(cell, x, top + L.CNT_POLY_SPACE_ACTIV + L.CNT_SIZE / 2 if kind == "n"
@@ -89,22 +114,19 @@ def row(cell, kind, width, lengths, pitch, contacts=None, gate_contact="none"):
             raise ValueError(f"gate contact {gate_contact!r} is neither none nor channel")
 
     # DIFFUSION CONTACTS
-    drawn = {}
     rows = contact_rows(bottom, top)
-    for column, flag in enumerate(contacts):
+    for x, flag in zip(columns, contacts):
         if not flag:
             continue
-        x = column * pitch
         for y in rows:
             square(cell, L.CONT, x, y, L.CNT_SIZE)
         strap_bottom, strap_top = strap_extent(kind, rows)
         box(cell, L.METAL1, x - STRAP_WIDTH / 2, strap_bottom, x + STRAP_WIDTH / 2, strap_top)
-        drawn[column] = {"contacts": rows, "strap": (strap_bottom, strap_top)}
 
     if kind == "p":
         box(cell, L.PSD, left - L.PSD_ENCLOSE_PACTIV_NWELL, bottom - L.PSD_ENCLOSE_PGATE,
             right + L.PSD_ENCLOSE_PACTIV_NWELL, top + L.PSD_ENCLOSE_PGATE)
-    return drawn
+    return columns
 
 
 def strap_extent(kind, rows):

@@ -13,7 +13,8 @@ class Stack(db.PCellDeclarationHelper):
         self.param("w", self.TypeDouble, "Width (um)", default=0.3)
         self.param("l", self.TypeString, "Lengths (um, one or one per device)", default="0.13")
         self.param("fingers", self.TypeInt, "Fingers (single device only)", default=1)
-        self.param("pitch", self.TypeDouble, "Gate pitch (um)", default=0.96)
+        self.param("pitch", self.TypeDouble, "Diffusion column pitch (um, 0 for the least)", default=0.0)
+        self.param("pitches", self.TypeString, "Pitch of each gate (um, comma list, overrides pitch)", default="")
         self.param("contacts", self.TypeString, "Contacted columns (1 or 0 each, empty for all)", default="")
         self.param("gate_contact", self.TypeString, "Gate contact side", default="none",
                    choices=[["none", "none"], ["channel", "channel"]])
@@ -34,4 +35,5 @@ class Stack(db.PCellDeclarationHelper):
         flags = None
         if self.contacts:
             flags = [item == "1" for item in self.contacts.replace(",", "")]
-        draw.row(self.cell, self.kind, self.w, lengths, self.pitch, flags, self.gate_contact)
+        pitches = draw.pitch_list(lengths, self.pitch, [item for item in self.pitches.split(",") if item.strip()])
+        draw.row(self.cell, self.kind, self.w, lengths, pitches, flags, self.gate_contact)

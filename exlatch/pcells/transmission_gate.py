@@ -11,7 +11,7 @@ class TransmissionGate(db.PCellDeclarationHelper):
         self.param("w_n", self.TypeDouble, "NMOS width (um)", default=0.3)
         self.param("w_p", self.TypeDouble, "PMOS width (um)", default=0.3)
         self.param("l", self.TypeDouble, "Length (um)", default=0.13)
-        self.param("pitch", self.TypeDouble, "Gate pitch (um)", default=0.96)
+        self.param("pitch", self.TypeDouble, "Diffusion column pitch (um, 0 for the least)", default=0.0)
         self.param("gate_contact", self.TypeString, "Gate contact side", default="none",
                    choices=[["none", "none"], ["channel", "channel"]])
 
@@ -19,5 +19,6 @@ class TransmissionGate(db.PCellDeclarationHelper):
         return f"TransmissionGate(wn={self.w_n} wp={self.w_p} l={self.l})"
 
     def produce_impl(self):
-        draw.row(self.cell, "n", self.w_n, [self.l], self.pitch, gate_contact=self.gate_contact)
-        draw.row(self.cell, "p", self.w_p, [self.l], self.pitch, gate_contact=self.gate_contact)
+        pitches = draw.pitch_list([self.l], self.pitch)
+        draw.row(self.cell, "n", self.w_n, [self.l], pitches, gate_contact=self.gate_contact)
+        draw.row(self.cell, "p", self.w_p, [self.l], pitches, gate_contact=self.gate_contact)

@@ -25,7 +25,7 @@ The tools come with the machine: KLayout (and its Python module), xschem with th
 
 | cell | function | ports | size (um) |
 |---|---|---|---|
-| exl_dicelat_1 | latch, transparent while GATE is high, one DICE cell | D, GATE, Q, VDD, VSS | 16.32 x 7.56 |
+| exl_dicelat_1 | latch, transparent while GATE is high, one DICE cell | D, GATE, Q, VDD, VSS | 11.04 x 7.56 |
 | exl_tap_1 | well and substrate tap | VDD, VSS | 0.48 x 7.56 |
 | exl_fill_1, _2, _4, _8 | fill, with the tap bands of the template | VDD, VSS | 0.48 to 3.84 x 7.56 |
 
@@ -44,7 +44,7 @@ The site is `ExlSite`, 0.48 um by 7.56 um. `exlatch/template.py` holds the bands
 | 7.00 and down | PMOS Activ |
 | 7.34 to 7.78 | VDD rail on Metal1, n+ tap Activ from 7.41 to 7.71 |
 
-Devices sit on columns of the 0.48 um grid, diffusion and gate columns in turn. Each diffusion column that must reach the channel climbs on Metal2, so inner Metal2 runs only vertically on diffusion columns. Gates climb on their own poly to a contact on their track, so gate columns and empty columns carry no Metal2 and pins are placed over two of them. Guard bands frame every cell: the tap bands under both rails and half-width stripes of p+ (below the NWell edge) and n+ (above it) on both side edges, which abutted cells share.
+Devices sit in rows of diffusion and gate columns at the least contacted pitch (0.51 um around a 0.13 um gate). Each diffusion column that must reach the channel climbs on Metal2, so inner Metal2 runs only vertically on diffusion columns. Gates climb on their own poly to a contact on their track and carry no Metal2. A pin is a bar on its net's track over two Metal2 routing tracks of the 0.48 um grid that stay 0.41 um clear of every inner Metal2, so a cell leaves room for that beside each input and output inverter. Guard bands frame every cell: the tap bands under both rails and half-width stripes of p+ (below the NWell edge) and n+ (above it) on both side edges, which abutted cells share.
 
 ## PCells
 
