@@ -1,7 +1,5 @@
 """Placing Exlatch PCells on the template and wiring them through the middle channel."""
 
-import math
-
 import klayout.db as db
 
 from exlatch import layers as L
@@ -16,8 +14,7 @@ M2_HALF = L.M2_WIDTH / 2
 M2_END = VIA_HALF + L.M2_ENDCAP_VIA1
 M2_CLEAR = L.M2_WIDTH + L.M2_SPACE                 # centre to centre, inner Metal2 to a routing track
 PAD_HALF = L.CNT_SIZE / 2 + L.CNT_POLY_ENCLOSURE   # 0.15
-EDGE_MARGIN = draw.STRAP_WIDTH / 2 + 0.045 + L.PSD_SPACE_NACTIV + T.STRIPE_PSD_HALF  # contact column to the side edge
-ISLAND_GAP = 2 * (L.CNT_SIZE / 2 + L.CNT_ACTIV_ENCLOSURE) + L.ACT_SPACE  # 0.51 between end columns of two islands
+EDGE_MARGIN = L.CNT_SIZE / 2 + L.CNT_ACTIV_ENCLOSURE + L.PSD_SPACE_NACTIV + T.STRIPE_PSD_HALF  # end column to side edge
 
 
 class LayoutError(ValueError):
@@ -45,7 +42,6 @@ class Assembly:
         self.pins = []             # (net, track)
         self.pads = {}             # gate column -> [y]
         self.vias = {}             # diffusion column -> [(net, y)]
-        self.links = set()         # diffusion columns joined on Metal1
         self.place("GuardRingFrame", 0.0, columns=sites, inner=",".join(str(item) for item in inner_stripes))
 
     # PLACEMENT
@@ -185,13 +181,6 @@ class Assembly:
         pads.append(y)
         draw.gate_pad(self.top, x, y)
 
-    def link(self, index):
-        """Join the NMOS and PMOS straps of a diffusion column on Metal1; no track may cross it."""
-        record = self.column(index)
-        if record["role"] != "diffusion" or {record.get(kind, {}).get("net") for kind in ("n", "p")} != {record["n"]["net"]}:
-            raise LayoutError(f"{self.name}: column {index} has no one net on both sides to link")
-        self.links.add(key(record["x"]))
-
     def pin(self, net, track):
         """A signal pin on the net's track, placed over two Metal2 routing tracks that no inner Metal2 comes near."""
         if not any(name == net for name, _, _ in self.tracks.get(track, [])):
@@ -214,7 +203,6 @@ class Assembly:
     def finish(self, path):
         self._rails()
         inner = self._verticals()
-        self._links()
         self._check_tracks()
         self._place_pins(inner)
         self._psd()
@@ -241,10 +229,6 @@ class Assembly:
             x = record["x"]
             nets = {record[kind]["net"] for kind in ("n", "p") if kind in record} - set(RAILS)
             taps = self.vias.get(key(x), [])
-            if key(x) in self.links:
-                if taps:
-                    raise LayoutError(f"{self.name}: linked column at {x} um also taps a track")
-                continue
             if len(nets) > 1:
                 if taps:
                     raise LayoutError(f"{self.name}: column at {x} um joins {sorted(nets)} but only one may take Metal2")
@@ -263,20 +247,9 @@ class Assembly:
             inner.append(x)
         return inner
 
-    def _links(self):
-        for item in self.links:
-            record = self.records[item]
-            x = record["x"]
-            draw.box(self.top, L.METAL1, x - 0.105, record["n"]["strap"][0], x + 0.105, record["p"]["strap"][1])
-            for track, segments in self.tracks.items():
-                for net, left, right in segments:
-                    if net != record["n"]["net"] and left - L.M1_SPACE < x + 0.105 and right + L.M1_SPACE > x - 0.105:
-                        raise LayoutError(f"{self.name}: {net} on track {track} crosses the linked column at {x} um")
-
     def _blocked(self, kind, record):
         low, high = record[kind]["strap"]
-        if record[kind]["net"] not in RAILS and (key(record["x"]) in self.vias or key(record["x"]) in self.links
-                                                 or self._joined(record)):
+        if record[kind]["net"] not in RAILS and (key(record["x"]) in self.vias or self._joined(record)):
             via = record[kind]["via"]
             low, high = min(low, via - TRACK_END), max(high, via + TRACK_END)
         if kind == "n" and record[kind]["net"] == "VSS":
@@ -344,7 +317,3 @@ class Assembly:
             draw.box(self.top, L.METAL1_PIN, 0, y - T.RAIL_HALF, self.width, y + T.RAIL_HALF)
             self._text(L.METAL1_TEXT, net, round(self.width / 2, 3), y)
 
-
-def sites_for(right):
-    """Sites needed for devices whose last contact column is at right."""
-    return math.ceil(round((right + EDGE_MARGIN) / T.SITE_WIDTH, 6))

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from exlatch import layers as L
-from exlatch.assemble import Assembly, LayoutError, sites_for
+from exlatch.assemble import Assembly, LayoutError
 from exlatch.pcells import draw
 
 
@@ -97,8 +97,6 @@ def test_devices_keep_off_the_side_edges():
     with pytest.raises(LayoutError, match="side edge"):
         cell.stack(0.97, n=(0.3, ["VSS", "A", "Y"]))
     Assembly("edge", sites=5).stack(0.97, n=(0.3, ["VSS", "A", "Y"]))
-    assert sites_for(10.55) == 23
-    assert sites_for(10.56) == 24
 
 
 def test_row_rules():
