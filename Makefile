@@ -17,12 +17,9 @@ LEF_ARGS_exl_fill_4 := --class spacer
 LEF_ARGS_exl_fill_8 := --class spacer
 LEF_ARGS_exl_dicelat_1 := --direction D=input GATE=input Q=output
 
-.PHONY: all setup gds netlists lef extract test signoff update-views clean
+.PHONY: all gds netlists lef extract test signoff update-views clean
 
 all: gds netlists lef build/flow/make_tracks.tcl
-
-setup:
-	bash scripts/setup.sh
 
 gds: $(GDS)
 netlists: $(NETLISTS)

@@ -12,7 +12,6 @@ class Stack(db.PCellDeclarationHelper):
         self.param("devices", self.TypeInt, "Number of devices", default=1)
         self.param("w", self.TypeDouble, "Width (um)", default=0.3)
         self.param("l", self.TypeString, "Lengths (um, one or one per device)", default="0.13")
-        self.param("fingers", self.TypeInt, "Fingers (single device only)", default=1)
         self.param("pitch", self.TypeDouble, "Diffusion column pitch (um, 0 for the least)", default=0.0)
         self.param("pitches", self.TypeString, "Pitch of each gate (um, comma list, overrides pitch)", default="")
         self.param("contacts", self.TypeString, "Contacted columns (1 or 0 each, empty for all)", default="")
@@ -24,14 +23,9 @@ class Stack(db.PCellDeclarationHelper):
 
     def coerce_parameters_impl(self):
         self.devices = max(1, self.devices)
-        self.fingers = max(1, self.fingers)
 
     def produce_impl(self):
         lengths = draw.parse_lengths(self.l, self.devices)
-        if self.fingers > 1:
-            if self.devices != 1:
-                raise ValueError("fingers need a single device")
-            lengths = lengths * self.fingers
         flags = None
         if self.contacts:
             flags = [item == "1" for item in self.contacts.replace(",", "")]

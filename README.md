@@ -5,11 +5,11 @@ Exlatch is a standard-cell library for IHP SG13G2 whose storage cells survive pa
 ## Build and test
 
 ```
-make setup all
+bash scripts/setup.sh && make all
 make test
 ```
 
-The first command installs the Python packages (`requirements.txt`) and `make`, checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. `.ci/run` does both, then runs the sign-off and prints the pending list and the time of each step.
+The first command installs `make` and the Python packages (`requirements.txt`), checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. `.ci/run` does both, then runs the sign-off and prints the pending list and the time of each step.
 
 Sign-off is the `signoff` command of the machine, which the project needs and does not contain:
 
