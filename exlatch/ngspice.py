@@ -2,11 +2,16 @@ import os
 import re
 import subprocess
 import tempfile
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from exlatch import spice
+
 PDK = "ihp-sg13g2"
 NGSPICE = "ngspice"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "exlatch.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 ERROR_PATTERNS = [
     re.compile(r"^\s*error\b", re.IGNORECASE),
@@ -15,7 +20,7 @@ ERROR_PATTERNS = [
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"\bfatal\b", re.IGNORECASE),
 ]
-MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(\s+[a-z]+=\s*\S+)*\s*$")  # INTEG and TRIG/TARG add from=, to=, targ=, trig=
 
 
 class SimulationError(RuntimeError):
@@ -30,13 +35,36 @@ class Corner:
     temperature: float
 
 
-CORNERS = {
-    corner.name: corner
-    for corner in (
-        Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
-        Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
-    )
-}
+# CORNERS
+
+def corners(path=None):
+    """The corners of the specification, from the limits file that signoff reads too."""
+    path = Path(path or LIMITS)
+    if not path.is_file():
+        raise SimulationError(f"limits file not found: {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            name, process, vdd, temperature = entry["name"], entry["process"], entry["vdd"], entry["temp"]
+        except KeyError as error:
+            raise SimulationError(f"a corner in {path} has no {error.args[0]}") from None
+        if process not in PROCESSES:
+            raise SimulationError(f"corner {name} in {path} has process {process!r}, not one of {', '.join(PROCESSES)}")
+        found[name] = Corner(name, f"mos_{process}", float(vdd), float(temperature))
+    if not found:
+        raise SimulationError(f"no [[corner]] in {path}")
+    return found
+
+
+def corner(name, path=None):
+    table = corners(path)
+    if name not in table:
+        raise SimulationError(f"no corner {name} in {path or LIMITS}")
+    return table[name]
 
 
 # KIT FILES
@@ -70,17 +98,26 @@ def osdi_lines(pdk=PDK):
 
 # DECK
 
-def deck(title, corner, body, pdk=PDK):
-    if isinstance(corner, str):
-        corner = CORNERS[corner]
+def deck(title, condition, body, pdk=PDK):
+    if isinstance(condition, str):
+        condition = corner(condition)
     lines = [
         title,
-        f".lib {model_library(pdk)} {corner.section}",
-        f".temp {corner.temperature:g}",
+        f".lib {model_library(pdk)} {condition.section}",
+        f".temp {condition.temperature:g}",
         body.strip(),
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def instance(netlist, cell, name="Xdut"):
+    """An instance of the cell with each port on the net of its own name."""
+    try:
+        subckt = spice.read_subckt(netlist, cell)
+    except spice.NetlistError as error:
+        raise SimulationError(str(error)) from None
+    return f"{name} {' '.join(subckt.ports)} {subckt.name}"
 
 
 # RUN

@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 TERMINALS = {"m": 4, "d": 2, "r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "q": 3}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -29,6 +31,15 @@ class Subckt:
             if device.name.lower() == name.lower():
                 return device
         raise KeyError(f"{self.name} has no device {name}")
+
+
+def value(text):
+    """A SPICE number with its scale suffix (0.75u, 66.75f, 2meg) as a float."""
+    match = NUMBER.match(str(text).strip())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    number, suffix = match.groups()
+    return float(number) * (SCALE[suffix.lower()] if suffix else 1.0)
 
 
 def logical_lines(text):

@@ -7,7 +7,7 @@ from exlatch import netlist, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 
 CELL = "exl_dicelat_1"
-CORNER = ngspice.CORNERS["slow_1p08V_125C"]
+CORNER = "slow_1p08V_125C"
 NODES = ("n0", "n1", "n2", "n3", "q")
 EDGE = 20e-12
 
@@ -40,8 +40,14 @@ def expected(node, value):
     return 1 - value
 
 
-def bench(path, first, second):
-    vdd = CORNER.vdd
+def write_deck(path, first, second):
+    """The deck that writes first, then second, with the corner as the limits file gives it now."""
+    corner = ngspice.corner(CORNER)
+    body, measures = bench(path, first, second, corner.vdd)
+    return ngspice.deck(f"{CELL} write {first} then {second}", corner, body), measures, corner.vdd
+
+
+def bench(path, first, second, vdd):
     gate = [(0, 0)]
     for start in OPEN:
         gate += [(start, 0), (start + EDGE, vdd), (start + TRANSPARENT, vdd), (start + TRANSPARENT + EDGE, 0)]
@@ -58,7 +64,7 @@ def bench(path, first, second):
         "Vvss VSS 0 0",
         f"Vgate GATE 0 {pwl(gate)}",
         f"Vd D 0 {pwl(data)}",
-        f"Xdut D GATE Q VDD VSS {CELL}",
+        ngspice.instance(path, CELL),
         f".tran 1p {STOP:.4g}",
     ]
     # Each write is checked twice: just before GATE falls and after the hold settles.
@@ -75,11 +81,9 @@ def bench(path, first, second):
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
 def test_write_slow_corner(cell_netlist, tmp_path, first, second):
-    body, measures = bench(cell_netlist, first, second)
-    text = ngspice.deck(f"{CELL} write {first} then {second}", CORNER, body)
+    text, measures, vdd = write_deck(cell_netlist, first, second)
     values = ngspice.run(text, tmp_path, measures, name="write")
 
-    vdd = CORNER.vdd
     failures = []
     for write, value in enumerate((first, second)):
         for phase in ("open", "hold"):
@@ -90,3 +94,17 @@ def test_write_slow_corner(cell_netlist, tmp_path, first, second):
                 if abs(voltage - target) > 0.1 * vdd:
                     failures.append(f"D={value}, {phase}: {node} is {voltage:.4f} V, expected {target:.2f} V")
     assert not failures, "\n".join(failures)
+
+
+def test_changed_corner_reaches_the_deck(tmp_path, monkeypatch):
+    limits = tmp_path / "changed.limits.toml"
+    text = ngspice.LIMITS.read_text()
+    slow = 'name = "slow_1p08V_125C"\nprocess = "ss"\nvdd = 1.08\ntemp = 125'
+    assert slow in text
+    limits.write_text(text.replace(slow, 'name = "slow_1p08V_125C"\nprocess = "sf"\nvdd = 1.02\ntemp = 110'))
+    monkeypatch.setattr(ngspice, "LIMITS", limits)
+
+    deck, _, vdd = write_deck(ROOT / "tests" / "cases" / "dicelat_ports.spice", 0, 1)
+    assert vdd == 1.02
+    assert " mos_sf\n" in deck and ".temp 110\n" in deck and "Vvdd VDD 0 1.02\n" in deck
+    assert "mos_ss" not in deck and "1.08" not in deck

@@ -46,7 +46,7 @@ def test_unknown_subckt_name_fails():
 # NGSPICE RUNNER
 
 def inverter_deck(level, measure):
-    vdd = ngspice.CORNERS["typ_1p20V_25C"].vdd
+    vdd = ngspice.corner("typ_1p20V_25C").vdd
     body = "\n".join([
         f".include {INVERTER}",
         f"Vvdd VDD 0 {vdd}",
@@ -90,3 +90,50 @@ def test_wrong_kit_raises(tmp_path):
         ngspice.deck("inverter", "typ_1p20V_25C", "", pdk="nokit")
     with pytest.raises(ngspice.SimulationError, match="nokit"):
         ngspice.run("* empty\n.end\n", tmp_path, ["y"], pdk="nokit")
+
+
+# VALUES AND INSTANCES
+
+def test_spice_values():
+    assert spice.value("0.75u") == pytest.approx(0.75e-6, rel=1e-12, abs=0)
+    assert spice.value("66.75f") == pytest.approx(66.75e-15, rel=1e-12, abs=0)
+    assert spice.value("2meg") == 2e6
+    assert spice.value("1M") == pytest.approx(1e-3, rel=1e-12, abs=0)
+    assert spice.value("1.5e-12") == 1.5e-12
+    for text in ("u", "", "1.2.3", "w=1u"):
+        with pytest.raises(spice.NetlistError, match="not a SPICE number"):
+            spice.value(text)
+
+
+def test_instance_takes_the_port_order():
+    assert ngspice.instance(INVERTER, "inverter") == "Xdut A Y VDD VSS inverter"
+    with pytest.raises(ngspice.SimulationError, match="no .subckt nand"):
+        ngspice.instance(INVERTER, "nand")
+
+
+# CORNERS
+
+def test_corners_come_from_the_limits_file():
+    table = ngspice.corners()
+    assert table["typ_1p20V_25C"] == ngspice.Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0)
+    assert table["slow_1p08V_125C"] == ngspice.Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.2\n', "has no temp"),
+    ('[[corner]]\nname = "x"\nprocess = "hot"\nvdd = 1.2\ntemp = 25\n', "not one of"),
+    ('kind = "cells"\n', "no \\[\\[corner\\]\\]"),
+    ('[[corner]\nname = "x"\n', "cannot read"),
+])
+def test_bad_limits_fail(tmp_path, text, message):
+    path = tmp_path / "bad.limits.toml"
+    path.write_text(text)
+    with pytest.raises(ngspice.SimulationError, match=message):
+        ngspice.corners(path)
+
+
+def test_missing_limits_or_corner_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="not found"):
+        ngspice.corners(tmp_path / "absent.toml")
+    with pytest.raises(ngspice.SimulationError, match="no corner fast"):
+        ngspice.corner("fast")

@@ -143,7 +143,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 -100 0 0 {name=l41 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 220 -70 0 1 {name=l42 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 220 -130 0 1 {name=l43 sig_type=std_logic lab=D}
+C {lab_pin.sym} 220 -130 0 1 {name=l43 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 220 -100 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN_TG1
 l=0.13u
@@ -155,7 +155,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 100 0 0 {name=l45 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 220 70 0 1 {name=l46 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 220 130 0 1 {name=l47 sig_type=std_logic lab=D}
+C {lab_pin.sym} 220 130 0 1 {name=l47 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 220 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP_TG2
 l=0.13u
@@ -191,7 +191,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 -100 0 0 {name=l57 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 620 -70 0 1 {name=l58 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 620 -130 0 1 {name=l59 sig_type=std_logic lab=D}
+C {lab_pin.sym} 620 -130 0 1 {name=l59 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 620 -100 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MN_TG3
 l=0.13u
@@ -203,7 +203,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 100 0 0 {name=l61 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 620 70 0 1 {name=l62 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 620 130 0 1 {name=l63 sig_type=std_logic lab=D}
+C {lab_pin.sym} 620 130 0 1 {name=l63 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 620 100 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {DICE} 740 -220 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MP_N0
@@ -302,3 +302,28 @@ C {lab_pin.sym} 1380 100 0 0 {name=l93 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1420 70 0 1 {name=l94 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1420 130 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 100 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {data inverter for the odd nodes} 740 -640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -520 0 0 {name=MP_INB
+l=0.13u
+w=0.75u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -520 0 0 {name=l97 sig_type=std_logic lab=d_n}
+C {lab_pin.sym} 820 -490 0 1 {name=l98 sig_type=std_logic lab=d_p}
+C {lab_pin.sym} 820 -550 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -520 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -320 0 0 {name=MN_INB
+l=0.13u
+w=0.50u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -320 0 0 {name=l101 sig_type=std_logic lab=d_n}
+C {lab_pin.sym} 820 -350 0 1 {name=l102 sig_type=std_logic lab=d_p}
+C {lab_pin.sym} 820 -290 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -320 0 1 {name=l104 sig_type=std_logic lab=VSS}

@@ -25,7 +25,7 @@ The tools come with the machine: KLayout (and its Python module), xschem with th
 
 | cell | function | ports | size (um) |
 |---|---|---|---|
-| exl_dicelat_1 | latch, transparent while GATE is high, one DICE cell | D, GATE, Q, VDD, VSS | 11.04 x 7.56 |
+| exl_dicelat_1 | latch, transparent while GATE is high, one DICE cell | D, GATE, Q, VDD, VSS | 12.00 x 7.56 |
 | exl_tap_1 | well and substrate tap | VDD, VSS | 0.48 x 7.56 |
 | exl_fill_1, _2, _4, _8 | fill, with the tap bands of the template | VDD, VSS | 0.48 to 3.84 x 7.56 |
 
