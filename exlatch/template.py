@@ -1,5 +1,3 @@
-"""The Exlatch row template: site, bands and routing tracks."""
-
 SITE_NAME = "ExlSite"
 SITE_WIDTH = 0.48
 ROW_HEIGHT = 7.56
@@ -65,12 +63,29 @@ def site_lef():
             f"  SIZE {SITE_WIDTH:.2f} BY {ROW_HEIGHT:.2f} ;\nEND {SITE_NAME}\n\nEND LIBRARY\n")
 
 
-def make_tracks():
+def crossing(tracks, index):
+    """Pitch and offset of the nearest layer of the other direction, below first, so vias land on both grids."""
+    direction = tracks[index][1]
+    for other in list(range(index - 1, -1, -1)) + list(range(index + 1, len(tracks))):
+        if tracks[other][1] != direction:
+            return tracks[other][2], tracks[other][3]
+    raise ValueError(f"no layer crosses {tracks[index][0]}")
+
+
+def make_tracks(tracks=TRACKS):
     """The block's track definitions, in OpenROAD's make_tracks form."""
-    vertical = [pitch for _, direction, pitch, _ in TRACKS if direction == "vertical"][0]
-    horizontal = [pitch for _, direction, pitch, _ in TRACKS if direction == "horizontal"][0]
-    lines = [f"make_tracks {layer} -x_offset {offset} -x_pitch {vertical} -y_offset {offset} -y_pitch {horizontal}"
-             for layer, _, _, offset in TRACKS]
+    lines = []
+    for index, (layer, direction, pitch, offset) in enumerate(tracks):
+        if direction not in ("horizontal", "vertical"):
+            raise ValueError(f"{layer} runs {direction!r}, not horizontal or vertical")
+        if pitch <= 0:
+            raise ValueError(f"{layer} has a pitch of {pitch} um")
+        cross_pitch, cross_offset = crossing(tracks, index)
+        if direction == "horizontal":
+            x_offset, x_pitch, y_offset, y_pitch = cross_offset, cross_pitch, offset, pitch
+        else:
+            x_offset, x_pitch, y_offset, y_pitch = offset, pitch, cross_offset, cross_pitch
+        lines.append(f"make_tracks {layer} -x_offset {x_offset} -x_pitch {x_pitch} -y_offset {y_offset} -y_pitch {y_pitch}")
     return "\n".join(lines) + "\n"
 
 

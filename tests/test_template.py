@@ -40,7 +40,37 @@ def test_site_lef_and_tracks():
     assert "SITE ExlSite" in text and "SIZE 0.48 BY 7.56" in text
     tracks = T.make_tracks().splitlines()
     assert tracks[0] == "make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
+    assert tracks[1] == "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
     assert len(tracks) == 5
+
+
+def changed(layer, pitch=None, offset=None):
+    return [(name, direction, pitch if name == layer and pitch else old_pitch,
+             offset if name == layer and offset is not None else old_offset)
+            for name, direction, old_pitch, old_offset in T.TRACKS]
+
+
+def test_each_layer_keeps_its_own_pitch_and_offset():
+    lines = dict(line.split(" ", 2)[1:] for line in T.make_tracks(changed("Metal3", pitch=0.84)).splitlines())
+    assert lines["Metal3"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.84"
+    assert lines["Metal4"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.84"
+    assert lines["Metal1"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
+    assert lines["Metal5"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
+
+    lines = dict(line.split(" ", 2)[1:] for line in T.make_tracks(changed("Metal2", pitch=0.96, offset=0.24)).splitlines())
+    assert lines["Metal2"] == "-x_offset 0.24 -x_pitch 0.96 -y_offset 0.0 -y_pitch 0.42"
+    assert lines["Metal1"] == "-x_offset 0.24 -x_pitch 0.96 -y_offset 0.0 -y_pitch 0.42"
+    assert lines["Metal3"] == "-x_offset 0.24 -x_pitch 0.96 -y_offset 0.0 -y_pitch 0.42"
+    assert lines["Metal4"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
+
+
+def test_bad_track_tables_fail():
+    with pytest.raises(ValueError, match="no layer crosses"):
+        T.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal3", "horizontal", 0.42, 0.0)])
+    with pytest.raises(ValueError, match="diagonal"):
+        T.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal2", "diagonal", 0.48, 0.0)])
+    with pytest.raises(ValueError, match="pitch of 0"):
+        T.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal2", "vertical", 0, 0.0)])
 
 
 def test_kit_name():
