@@ -1,27 +1,24 @@
-"""Placing Exlatch PCells on the template and wiring them through the middle channel."""
-
 import klayout.db as db
 
-from exlatch import layers as L
-from exlatch import template as T
+from exlatch import layers, template
 from exlatch.pcells import LIBRARY_NAME, draw, register
 
 RAILS = ("VSS", "VDD")
-VIA_HALF = L.VIA1_SIZE / 2
-TRACK_HALF = VIA_HALF + L.M1_ENCLOSE_VIA1          # 0.105
-TRACK_END = VIA_HALF + L.M1_ENDCAP_VIA1            # 0.145
-M2_HALF = L.M2_WIDTH / 2
-M2_END = VIA_HALF + L.M2_ENDCAP_VIA1
-M2_CLEAR = L.M2_WIDTH + L.M2_SPACE                 # centre to centre, inner Metal2 to a routing track
-PAD_HALF = L.CNT_SIZE / 2 + L.CNT_POLY_ENCLOSURE   # 0.15
-EDGE_MARGIN = L.CNT_SIZE / 2 + L.CNT_ACTIV_ENCLOSURE + L.PSD_SPACE_NACTIV + T.STRIPE_PSD_HALF  # end column to side edge
-
+VIA_HALF = layers.VIA1_SIZE / 2
+TRACK_HALF = VIA_HALF + layers.M1_ENCLOSE_VIA1         # 0.105
+TRACK_END = VIA_HALF + layers.M1_ENDCAP_VIA1           # 0.145
+M2_HALF = layers.M2_WIDTH / 2
+M2_END = VIA_HALF + layers.M2_ENDCAP_VIA1
+M2_CLEAR = layers.M2_WIDTH + layers.M2_SPACE           # inner Metal2 to a routing track, centre to centre
+PAD_HALF = layers.CNT_SIZE / 2 + layers.CNT_POLY_ENCLOSURE   # 0.15
+EDGE_MARGIN = (layers.CNT_SIZE / 2 + layers.CNT_ACTIV_ENCLOSURE + layers.PSD_SPACE_NACTIV
+               + template.STRIPE_PSD_HALF)             # end column to side edge
 
 class LayoutError(ValueError):
     pass
 
 
-def key(x):
+def nanometres(x):
     return int(round(x * 1000))
 
 
@@ -31,9 +28,9 @@ class Assembly:
     def __init__(self, name, sites, inner_stripes=()):
         self.name = name
         self.sites = sites
-        self.width = sites * T.SITE_WIDTH
+        self.width = sites * template.SITE_WIDTH
         self.layout = db.Layout()
-        self.layout.dbu = L.DBU
+        self.layout.dbu = layers.DBU
         register()
         self.top = self.layout.create_cell(name)
         self.records = {}          # x in nm -> column record
@@ -101,7 +98,7 @@ class Assembly:
         if diffusion[0] - EDGE_MARGIN < -1e-9 or diffusion[-1] + EDGE_MARGIN > self.width + 1e-9:
             raise LayoutError(f"{self.name}: devices from {diffusion[0]} to {diffusion[-1]} um are too near a side edge")
         for role, column, net, length in positions:
-            record = self.records.setdefault(key(column), {"x": column, "role": role})
+            record = self.records.setdefault(nanometres(column), {"x": column, "role": role})
             if record["role"] != role:
                 raise LayoutError(f"{self.name}: {column} um is both a diffusion and a gate column")
             if kind in record and record[kind]["net"] != net:
@@ -135,28 +132,28 @@ class Assembly:
     # ROUTING
     def route(self, net, track, columns, reach=()):
         """A Metal1 track segment of net over the given column indices, tapped at each; reach only extends it."""
-        if not T.FIRST_TRACK <= track <= T.LAST_TRACK:
+        if not template.FIRST_TRACK <= track <= template.LAST_TRACK:
             raise LayoutError(f"{self.name}: track {track} is outside the channel")
         xs = [self.column(index)["x"] for index in list(columns) + list(reach)]
         self._segment(net, track, min(xs) - TRACK_END, max(xs) + TRACK_END)
-        y = T.track_y(track)
+        y = template.track_y(track)
         for index in columns:
             record = self.column(index)
             sides = [kind for kind in ("n", "p") if kind in record and record[kind]["net"] == net]
             if not sides:
                 raise LayoutError(f"{self.name}: column {index} carries no {net}")
             if record["role"] == "diffusion":
-                self.vias.setdefault(key(record["x"]), []).append((net, y))
+                self.vias.setdefault(nanometres(record["x"]), []).append((net, y))
             else:
                 self._gate_tap(index, record, sides, y)
 
     def _segment(self, net, track, left, right):
-        for other, start, end in self.tracks.get(track, []):
-            if other != net and right + L.M1_SPACE > start + 1e-9 and left - L.M1_SPACE < end - 1e-9:
-                raise LayoutError(f"{self.name}: {net} and {other} overlap on track {track}")
+        other = self._track_clash(net, track, left, right)
+        if other:
+            raise LayoutError(f"{self.name}: {net} and {other} overlap on track {track}")
         self.tracks.setdefault(track, []).append((net, left, right))
-        y = T.track_y(track)
-        draw.box(self.top, L.METAL1, left, y - TRACK_HALF, right, y + TRACK_HALF)
+        y = template.track_y(track)
+        draw.box(self.top, layers.METAL1, left, y - TRACK_HALF, right, y + TRACK_HALF)
 
     def _gate_tap(self, index, record, sides, y):
         x = record["x"]
@@ -164,19 +161,19 @@ class Assembly:
             bottom, top = record[kind]["activ"]
             length = record[kind]["length"]
             if kind == "n":
-                if y - L.CNT_SIZE / 2 - top < L.CNT_POLY_SPACE_ACTIV - 1e-9:
+                if y - layers.CNT_SIZE / 2 - top < layers.CNT_POLY_SPACE_ACTIV - 1e-9:
                     raise LayoutError(f"{self.name}: gate contact at column {index} is too close to NMOS Activ")
-                draw.box(self.top, L.GATPOLY, x - length / 2, top, x + length / 2, y)
+                draw.box(self.top, layers.GATPOLY, x - length / 2, top, x + length / 2, y)
             else:
-                if bottom - (y + L.CNT_SIZE / 2) < L.CNT_POLY_SPACE_ACTIV - 1e-9:
+                if bottom - (y + layers.CNT_SIZE / 2) < layers.CNT_POLY_SPACE_ACTIV - 1e-9:
                     raise LayoutError(f"{self.name}: gate contact at column {index} is too close to PMOS Activ")
-                draw.box(self.top, L.GATPOLY, x - length / 2, y, x + length / 2, bottom)
+                draw.box(self.top, layers.GATPOLY, x - length / 2, y, x + length / 2, bottom)
         if len(sides) == 2:
-            draw.box(self.top, L.GATPOLY, x - record["n"]["length"] / 2, record["n"]["activ"][1],
+            draw.box(self.top, layers.GATPOLY, x - record["n"]["length"] / 2, record["n"]["activ"][1],
                      x + record["n"]["length"] / 2, record["p"]["activ"][0])
-        pads = self.pads.setdefault(key(x), [])
+        pads = self.pads.setdefault(nanometres(x), [])
         for other in pads:
-            if abs(other - y) < 2 * PAD_HALF + L.GAT_SPACE - 1e-9:
+            if abs(other - y) < 2 * PAD_HALF + layers.GAT_SPACE - 1e-9:
                 raise LayoutError(f"{self.name}: gate pads at column {index} are too close")
         pads.append(y)
         draw.gate_pad(self.top, x, y)
@@ -191,7 +188,7 @@ class Assembly:
         """Name an inner net in the top cell, on its track."""
         for name, left, right in self.tracks.get(track, []):
             if name == net:
-                self._text(L.METAL1_TEXT, net, round((left + right) / 2, 3), T.track_y(track))
+                self._text(layers.METAL1_TEXT, net, round((left + right) / 2, 3), template.track_y(track))
                 return
         raise LayoutError(f"{self.name}: no {net} on track {track}")
 
@@ -203,8 +200,8 @@ class Assembly:
     def finish(self, path):
         self._rails()
         inner = self._verticals()
-        self._check_tracks()
         self._place_pins(inner)
+        self._check_tracks()
         self._psd()
         self._power_pins()
         self.top.flatten(True)
@@ -218,9 +215,9 @@ class Assembly:
         for record in self._diffusions():
             x = record["x"]
             if record.get("n", {}).get("net") == "VSS":
-                draw.box(self.top, L.METAL1, x - 0.105, 0, x + 0.105, record["n"]["strap"][1])
+                draw.box(self.top, layers.METAL1, x - 0.105, 0, x + 0.105, record["n"]["strap"][1])
             if record.get("p", {}).get("net") == "VDD":
-                draw.box(self.top, L.METAL1, x - 0.105, record["p"]["strap"][0], x + 0.105, T.ROW_HEIGHT)
+                draw.box(self.top, layers.METAL1, x - 0.105, record["p"]["strap"][0], x + 0.105, template.ROW_HEIGHT)
 
     def _verticals(self):
         """Metal2 on every diffusion column that joins its two sides or reaches a track; returns their x."""
@@ -228,7 +225,7 @@ class Assembly:
         for record in sorted(self._diffusions(), key=lambda item: item["x"]):
             x = record["x"]
             nets = {record[kind]["net"] for kind in ("n", "p") if kind in record} - set(RAILS)
-            taps = self.vias.get(key(x), [])
+            taps = self.vias.get(nanometres(x), [])
             if len(nets) > 1:
                 if taps:
                     raise LayoutError(f"{self.name}: column at {x} um joins {sorted(nets)} but only one may take Metal2")
@@ -239,23 +236,23 @@ class Assembly:
             if len(points) < 2:
                 continue
             for kind, y in ends:
-                draw.box(self.top, L.METAL1, x - 0.105, y - TRACK_END, x + 0.105, y + TRACK_END)
-                draw.square(self.top, L.VIA1, x, y, L.VIA1_SIZE)
+                draw.box(self.top, layers.METAL1, x - 0.105, y - TRACK_END, x + 0.105, y + TRACK_END)
+                draw.square(self.top, layers.VIA1, x, y, layers.VIA1_SIZE)
             for _, y in taps:
-                draw.square(self.top, L.VIA1, x, y, L.VIA1_SIZE)
-            draw.box(self.top, L.METAL2, x - M2_HALF, min(points) - M2_END, x + M2_HALF, max(points) + M2_END)
+                draw.square(self.top, layers.VIA1, x, y, layers.VIA1_SIZE)
+            draw.box(self.top, layers.METAL2, x - M2_HALF, min(points) - M2_END, x + M2_HALF, max(points) + M2_END)
             inner.append(x)
         return inner
 
     def _blocked(self, kind, record):
         low, high = record[kind]["strap"]
-        if record[kind]["net"] not in RAILS and (key(record["x"]) in self.vias or self._joined(record)):
+        if record[kind]["net"] not in RAILS and (nanometres(record["x"]) in self.vias or self._joined(record)):
             via = record[kind]["via"]
             low, high = min(low, via - TRACK_END), max(high, via + TRACK_END)
         if kind == "n" and record[kind]["net"] == "VSS":
             low = 0
         if kind == "p" and record[kind]["net"] == "VDD":
-            high = T.ROW_HEIGHT
+            high = template.ROW_HEIGHT
         return low, high
 
     @staticmethod
@@ -263,57 +260,71 @@ class Assembly:
         nets = [record[kind]["net"] for kind in ("n", "p") if kind in record]
         return len(nets) == 2 and nets[0] == nets[1] and nets[0] not in RAILS
 
+    def _track_clash(self, net, track, left, right):
+        """The other net that a segment from left to right would come within Metal1 space of."""
+        for other, start, end in self.tracks.get(track, []):
+            if other != net and right + layers.M1_SPACE > start + 1e-9 and left - layers.M1_SPACE < end - 1e-9:
+                return other
+        return None
+
+    def _strap_clash(self, track, left, right):
+        """The x of a diffusion strap or via pad that a segment would come within Metal1 space of."""
+        y = template.track_y(track)
+        for record in self._diffusions():
+            if not left - 0.105 - layers.M1_SPACE < record["x"] < right + 0.105 + layers.M1_SPACE:
+                continue
+            for kind in ("n", "p"):
+                if kind not in record:
+                    continue
+                low, high = self._blocked(kind, record)
+                if y + TRACK_HALF > low - layers.M1_SPACE + 1e-9 and y - TRACK_HALF < high + layers.M1_SPACE - 1e-9:
+                    return record["x"]
+        return None
+
     def _check_tracks(self):
         for track, segments in self.tracks.items():
-            y = T.track_y(track)
             for net, left, right in segments:
-                for record in self._diffusions():
-                    if not left - 0.105 - L.M1_SPACE < record["x"] < right + 0.105 + L.M1_SPACE:
-                        continue
-                    for kind in ("n", "p"):
-                        if kind not in record:
-                            continue
-                        low, high = self._blocked(kind, record)
-                        if y + TRACK_HALF > low - L.M1_SPACE + 1e-9 and y - TRACK_HALF < high + L.M1_SPACE - 1e-9:
-                            raise LayoutError(f"{self.name}: {net} on track {track} crosses the strap at {record['x']} um")
+                x = self._strap_clash(track, left, right)
+                if x is not None:
+                    raise LayoutError(f"{self.name}: {net} on track {track} crosses the strap at {x} um")
 
     def _place_pins(self, inner):
         taken = set()
         for net, track in self.pins:
-            y = T.track_y(track)
+            y = template.track_y(track)
             own = [(left, right) for name, left, right in self.tracks[track] if name == net]
             free = [index for index in range(1, self.sites)
                     if index not in taken
-                    and all(abs(index * T.COLUMN - x) >= M2_CLEAR - 1e-9 for x in inner)]
-            best = None
+                    and all(abs(index * template.COLUMN - x) >= M2_CLEAR - 1e-9 for x in inner)]
+            candidates = []
             for first, second in zip(free, free[1:]):
                 if second != first + 1:
                     continue
-                left, right = first * T.COLUMN - TRACK_END, second * T.COLUMN + TRACK_END
-                if any(name != net and right + L.M1_SPACE > start + 1e-9 and left - L.M1_SPACE < end - 1e-9
-                       for name, start, end in self.tracks[track]):
-                    continue
-                reach = min(max(0.0, start - right, left - end) for start, end in own)
-                if best is None or reach < best[0]:
-                    best = (reach, first, second, left, right)
-            if best is None:
+                left, right = first * template.COLUMN - TRACK_END, second * template.COLUMN + TRACK_END
+                join = min(own, key=lambda item: max(0.0, item[0] - right, left - item[1]))
+                reach = max(0.0, join[0] - right, left - join[1])
+                candidates.append((reach, first, second, left, right, min(left, join[0]), max(right, join[1])))
+
+            # Nearest first; a pair whose bar or join would touch another net or a strap is passed over.
+            for reach, first, second, left, right, start, end in sorted(candidates):
+                if self._track_clash(net, track, start, end) is None and self._strap_clash(track, start, end) is None:
+                    break
+            else:
                 raise LayoutError(f"{self.name}: no two free Metal2 tracks for pin {net} on track {track}")
-            _, first, second, left, right = best
-            join = min(own, key=lambda item: max(0.0, item[0] - right, left - item[1]))
-            self._segment(net, track, min(left, join[0]), max(right, join[1]))
-            draw.box(self.top, L.METAL1_PIN, left, y - TRACK_HALF, right, y + TRACK_HALF)
-            self._text(L.METAL1_TEXT, net, round((left + right) / 2, 3), y)
+            self._segment(net, track, start, end)
+            draw.box(self.top, layers.METAL1_PIN, left, y - TRACK_HALF, right, y + TRACK_HALF)
+            self._text(layers.METAL1_TEXT, net, round((left + right) / 2, 3), y)
             taken.update((first, second))
 
     def _psd(self):
         boxes = [(record["x"], record["p"]["activ"][0]) for record in self.records.values() if "p" in record]
         if boxes:
-            margin = 0.15 + L.PSD_ENCLOSE_PACTIV_NWELL
-            draw.box(self.top, L.PSD, min(x for x, _ in boxes) - margin, min(y for _, y in boxes) - L.PSD_ENCLOSE_PGATE,
-                     max(x for x, _ in boxes) + margin, T.PMOS_TOP + L.PSD_ENCLOSE_PGATE)
+            margin = 0.15 + layers.PSD_ENCLOSE_PACTIV_NWELL
+            draw.box(self.top, layers.PSD, min(x for x, _ in boxes) - margin, min(y for _, y in boxes) - layers.PSD_ENCLOSE_PGATE,
+                     max(x for x, _ in boxes) + margin, template.PMOS_TOP + layers.PSD_ENCLOSE_PGATE)
 
     def _power_pins(self):
-        for net, y in (("VSS", 0.0), ("VDD", T.ROW_HEIGHT)):
-            draw.box(self.top, L.METAL1_PIN, 0, y - T.RAIL_HALF, self.width, y + T.RAIL_HALF)
-            self._text(L.METAL1_TEXT, net, round(self.width / 2, 3), y)
+        for net, y in (("VSS", 0.0), ("VDD", template.ROW_HEIGHT)):
+            draw.box(self.top, layers.METAL1_PIN, 0, y - template.RAIL_HALF, self.width, y + template.RAIL_HALF)
+            self._text(layers.METAL1_TEXT, net, round(self.width / 2, 3), y)
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from exlatch import layers as L
+from exlatch import layers
 from exlatch.assemble import Assembly, LayoutError
 from exlatch.pcells import draw
 
@@ -25,9 +25,9 @@ def test_pair_draws_and_routes(tmp_path):
     def region(layer):
         return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
 
-    assert (region(L.GATPOLY) & region(L.ACTIV)).count() == 4
-    assert region(L.METAL2).count() == 2
-    signal = [polygon.bbox() for polygon in region(L.METAL1_PIN).each() if polygon.bbox().height() == 210]
+    assert (region(layers.GATPOLY) & region(layers.ACTIV)).count() == 4
+    assert region(layers.METAL2).count() == 2
+    signal = [polygon.bbox() for polygon in region(layers.METAL1_PIN).each() if polygon.bbox().height() == 210]
     assert len(signal) == 1 and signal[0].width() >= 770
 
 
@@ -35,6 +35,37 @@ def test_pitches_follow_the_longest_gate():
     cell = Assembly("lengths", sites=10)
     columns = cell.stack(0.97, n=(0.3, ["X", "G", "Y", "H", "Z"], "0.26,0.13"), p=(0.3, ["X", "G", "Y", "H", "Z"]))
     assert columns == [0.97, 1.61, 2.12]
+
+
+def test_pitches_follow_the_longest_gate_on_either_side():
+    cell = Assembly("lengths", sites=10)
+    columns = cell.stack(0.97, n=(0.3, ["X", "G", "Y", "H", "Z"]), p=(0.3, ["X", "G", "Y", "H", "Z"], "0.13,0.26"))
+    assert columns == [0.97, 1.48, 2.12]
+
+
+def test_columns_need_a_quarter_micron():
+    apart = Assembly("apart", sites=10)
+    apart.stack(0.97, n=(0.3, ["VSS", "A", "Y"]))
+    apart.stack(1.73, n=(0.3, ["Z", "B", "VSS"]))
+    assert apart.column(3)["x"] == 1.73
+    close = Assembly("close", sites=10)
+    close.stack(0.97, n=(0.3, ["VSS", "A", "Y"]))
+    close.stack(1.725, n=(0.3, ["Z", "B", "VSS"]))
+    with pytest.raises(LayoutError, match="overlap"):
+        close.column(0)
+
+
+@pytest.mark.parametrize("gap, clean", [(0.18, True), (0.175, False)])
+def test_segment_space_on_both_sides(gap, clean):
+    for order in ("left", "right"):
+        cell = inverter_pair()
+        cell._segment("A", 5, 2.0, 3.0)
+        left, right = (3.0 + gap, 4.0) if order == "right" else (1.0, 2.0 - gap)
+        if clean:
+            cell._segment("B", 5, left, right)
+        else:
+            with pytest.raises(LayoutError, match="overlap"):
+                cell._segment("B", 5, left, right)
 
 
 def test_segments_need_metal1_space():
@@ -52,6 +83,50 @@ def test_split_gate_pads_need_two_tracks():
     with pytest.raises(LayoutError, match="too close"):
         cell.route("P", 5, [1])
     cell.route("P", 6, [1])
+
+
+@pytest.mark.parametrize("kind, width, track, clean", [
+    ("n", 0.54, 3, True), ("n", 0.545, 3, False),
+    ("p", 0.48, 15, True), ("p", 0.485, 15, False),
+])
+def test_gate_contact_keeps_off_activ(kind, width, track, clean):
+    # Cnt.e: the gate contact on a track is 0.14 um from the device's Activ at the clean widths
+    cell = Assembly("gate", sites=6)
+    cell.stack(0.97, **{kind: (width, ["VSS" if kind == "n" else "VDD", "A", "Y"])})
+    if clean:
+        cell.route("A", track, [1])
+    else:
+        with pytest.raises(LayoutError, match="too close"):
+            cell.route("A", track, [1])
+
+
+@pytest.mark.parametrize("kind, width, track, clean", [
+    ("n", 0.35, 3, True), ("n", 0.36, 3, False),
+    ("p", 0.975, 14, True), ("p", 1.32, 13, False),
+])
+def test_track_keeps_metal1_space_from_straps(tmp_path, kind, width, track, clean):
+    # The NMOS pair sits at 0.18 um and 0.175 um from track 3. Contact rows step the PMOS strap,
+    # so its nearest cases are 0.2125 um and 0.12 um from their tracks.
+    cell = Assembly("strap", sites=6)
+    cell.stack(0.97, **{kind: (width, ["Y", "A", "VSS" if kind == "n" else "VDD"])})
+    cell.route("Y", track, [0])
+    if clean:
+        cell.finish(tmp_path / "strap.gds")
+    else:
+        with pytest.raises(LayoutError, match="crosses the strap"):
+            cell.finish(tmp_path / "strap.gds")
+
+
+def test_one_column_takes_one_metal2_net(tmp_path):
+    split = Assembly("split", sites=6)
+    split.stack(0.97, n=(0.3, ["X", "A", "VSS"]), p=(0.3, ["Z", "A", "VDD"]))
+    split.route("X", 5, [0])
+    with pytest.raises(LayoutError, match="only one may take Metal2"):
+        split.finish(tmp_path / "split.gds")
+    untapped = Assembly("untapped", sites=6)
+    untapped.stack(0.97, n=(0.3, ["X", "A", "VSS"]), p=(0.3, ["Z", "A", "VDD"]))
+    untapped.route("A", 5, [1])
+    untapped.finish(tmp_path / "untapped.gds")
 
 
 def test_track_must_clear_straps(tmp_path):
@@ -110,3 +185,47 @@ def test_row_rules():
     assert draw.contact_rows(5.88, 7.0) == [6.1, 6.44, 6.78]
     assert draw.min_pitch(0.13) == 0.51
     assert draw.min_pitch(0.26) == 0.64
+
+
+def pin_bars(cell, path):
+    cell.finish(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    region = db.Region(top.begin_shapes_rec(layout.layer(*layers.METAL1_PIN)))
+    return [(box.left / 1000, box.right / 1000) for box in (polygon.bbox() for polygon in region.each())
+            if box.height() == 210]
+
+
+@pytest.mark.parametrize("output, order, expected", [
+    # Metal2 on Y exactly 0.41 um from the nearer pair leaves it free; 0.405 um takes it away
+    (1.37, "left", (0.335, 1.105)), (1.365, "left", (1.775, 2.545)),
+    (1.51, "right", (1.775, 2.545)), (1.515, "right", (0.335, 1.105)),
+])
+def test_pin_takes_the_nearest_clear_pair(tmp_path, output, order, expected):
+    cell = Assembly("near", sites=6)
+    if order == "left":
+        cell.stack(output - 0.51, n=(0.3, ["VSS", "A", "Y"]), p=(0.3, ["VDD", "A", "Y"]))
+    else:
+        cell.stack(output, n=(0.3, ["Y", "A", "VSS"]), p=(0.3, ["Y", "A", "VDD"]))
+    cell.route("A", 9, [1])
+    cell.pin("A", 9)
+    assert pin_bars(cell, tmp_path / "near.gds") == [expected]
+
+
+def test_pin_passes_over_a_pair_whose_join_meets_another_net(tmp_path):
+    cell = Assembly("join", sites=8)
+    cell.stack(1.31, n=(0.3, ["VSS", "B", "W", "A", "Y"]), p=(0.3, ["VDD", "B", "VDD", "A", "Y"]))
+    cell.route("A", 9, [3])
+    cell.route("B", 9, [1])
+    cell.pin("A", 9)
+    assert pin_bars(cell, tmp_path / "join.gds") == [(2.735, 3.505)]
+
+
+def test_pin_passes_over_a_pair_on_a_strap(tmp_path):
+    cell = Assembly("strap", sites=8)
+    cell.stack(0.80, n=(0.5, ["VSS", "G", "VSS"]))
+    cell.stack(1.82, n=(0.3, ["VSS", "A", "Y"]), p=(0.3, ["VDD", "A", "Y"]))
+    cell.route("A", 3, [4])
+    cell.pin("A", 3)
+    assert pin_bars(cell, tmp_path / "strap.gds") == [(2.735, 3.505)]
