@@ -1,5 +1,3 @@
-"""Layer numbers and rule values of IHP SG13G2 that the layouts use."""
-
 KIT = "ihp-sg13g2"
 
 # LAYERS (GDS layer, datatype)

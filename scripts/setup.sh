@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Installs the packages the build and tests need; the EDA tools and the PDK come with the machine.
 set -euo pipefail
 
 PYTHON=${PYTHON:-python3}

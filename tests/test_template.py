@@ -1,44 +1,43 @@
 import pytest
 
-from exlatch import layers as L
-from exlatch import template as T
+from exlatch import layers, template
 
 
 def test_site_grid():
-    assert T.sites(0.96) == 2
-    assert T.sites(16.32) == 34
+    assert template.sites(0.96) == 2
+    assert template.sites(16.32) == 34
     for width in (0.5, 0.47, 0.0):
         with pytest.raises(ValueError):
-            T.sites(width)
+            template.sites(width)
 
 
 def test_height_is_whole_metal1_pitches():
-    assert round(T.ROW_HEIGHT / T.M1_PITCH, 9) == 18
+    assert round(template.ROW_HEIGHT / template.M1_PITCH, 9) == 18
 
 
 def test_bands_keep_the_kit_rules():
     # pSD.j: NFET gate from the tap's pSD
-    assert T.NMOS_BOTTOM - T.TAP_PSD_HALF >= L.PSD_SPACE_NGATE - 1e-9
+    assert template.NMOS_BOTTOM - template.TAP_PSD_HALF >= layers.PSD_SPACE_NGATE - 1e-9
     # pSD.i and pSD.d1: PFET pSD stays clear of the n+ tap
-    assert T.ROW_HEIGHT - T.TAP_HALF - (T.PMOS_TOP + L.PSD_ENCLOSE_PGATE) >= L.PSD_SPACE_NACTIV_NWELL - 1e-9
+    assert template.ROW_HEIGHT - template.TAP_HALF - (template.PMOS_TOP + layers.PSD_ENCLOSE_PGATE) >= layers.PSD_SPACE_NACTIV_NWELL - 1e-9
     # NW.e, NW.f: stripes and the NWell edge
-    assert T.N_STRIPE_BOTTOM - T.NWELL_BOTTOM >= L.NW_ENCLOSE_NTIE - 1e-9
-    assert T.NWELL_BOTTOM - T.P_STRIPE_TOP >= L.NW_SPACE_PTIE - 1e-9
-    assert T.NWELL_TOP - (T.ROW_HEIGHT + T.TAP_HALF) >= L.NW_ENCLOSE_NTIE - 1e-9
+    assert template.N_STRIPE_BOTTOM - template.NWELL_BOTTOM >= layers.NW_ENCLOSE_NTIE - 1e-9
+    assert template.NWELL_BOTTOM - template.P_STRIPE_TOP >= layers.NW_SPACE_PTIE - 1e-9
+    assert template.NWELL_TOP - (template.ROW_HEIGHT + template.TAP_HALF) >= layers.NW_ENCLOSE_NTIE - 1e-9
     # pSD.a on the stripe
-    assert 2 * T.STRIPE_PSD_HALF >= L.PSD_WIDTH - 1e-9
+    assert 2 * template.STRIPE_PSD_HALF >= layers.PSD_WIDTH - 1e-9
 
 
 def test_first_track_clears_the_rail():
     # M1.e: 0.22 um from the 0.44 um rail
-    assert T.track_y(T.FIRST_TRACK) - 0.105 - T.RAIL_HALF >= L.M1_WIDE_SPACE
-    assert T.ROW_HEIGHT - T.RAIL_HALF - (T.track_y(T.LAST_TRACK) + 0.105) >= L.M1_WIDE_SPACE
+    assert template.track_y(template.FIRST_TRACK) - 0.105 - template.RAIL_HALF >= layers.M1_WIDE_SPACE
+    assert template.ROW_HEIGHT - template.RAIL_HALF - (template.track_y(template.LAST_TRACK) + 0.105) >= layers.M1_WIDE_SPACE
 
 
 def test_site_lef_and_tracks():
-    text = T.site_lef()
+    text = template.site_lef()
     assert "SITE ExlSite" in text and "SIZE 0.48 BY 7.56" in text
-    tracks = T.make_tracks().splitlines()
+    tracks = template.make_tracks().splitlines()
     assert tracks[0] == "make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
     assert tracks[1] == "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
     assert len(tracks) == 5
@@ -47,17 +46,17 @@ def test_site_lef_and_tracks():
 def changed(layer, pitch=None, offset=None):
     return [(name, direction, pitch if name == layer and pitch else old_pitch,
              offset if name == layer and offset is not None else old_offset)
-            for name, direction, old_pitch, old_offset in T.TRACKS]
+            for name, direction, old_pitch, old_offset in template.TRACKS]
 
 
 def test_each_layer_keeps_its_own_pitch_and_offset():
-    lines = dict(line.split(" ", 2)[1:] for line in T.make_tracks(changed("Metal3", pitch=0.84)).splitlines())
+    lines = dict(line.split(" ", 2)[1:] for line in template.make_tracks(changed("Metal3", pitch=0.84)).splitlines())
     assert lines["Metal3"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.84"
     assert lines["Metal4"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.84"
     assert lines["Metal1"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
     assert lines["Metal5"] == "-x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
 
-    lines = dict(line.split(" ", 2)[1:] for line in T.make_tracks(changed("Metal2", pitch=0.96, offset=0.24)).splitlines())
+    lines = dict(line.split(" ", 2)[1:] for line in template.make_tracks(changed("Metal2", pitch=0.96, offset=0.24)).splitlines())
     assert lines["Metal2"] == "-x_offset 0.24 -x_pitch 0.96 -y_offset 0.0 -y_pitch 0.42"
     assert lines["Metal1"] == "-x_offset 0.24 -x_pitch 0.96 -y_offset 0.0 -y_pitch 0.42"
     assert lines["Metal3"] == "-x_offset 0.24 -x_pitch 0.96 -y_offset 0.0 -y_pitch 0.42"
@@ -66,14 +65,14 @@ def test_each_layer_keeps_its_own_pitch_and_offset():
 
 def test_bad_track_tables_fail():
     with pytest.raises(ValueError, match="no layer crosses"):
-        T.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal3", "horizontal", 0.42, 0.0)])
+        template.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal3", "horizontal", 0.42, 0.0)])
     with pytest.raises(ValueError, match="diagonal"):
-        T.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal2", "diagonal", 0.48, 0.0)])
+        template.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal2", "diagonal", 0.48, 0.0)])
     with pytest.raises(ValueError, match="pitch of 0"):
-        T.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal2", "vertical", 0, 0.0)])
+        template.make_tracks([("Metal1", "horizontal", 0.42, 0.0), ("Metal2", "vertical", 0, 0.0)])
 
 
 def test_kit_name():
-    assert L.check_kit("ihp-sg13g2") == "ihp-sg13g2"
+    assert layers.check_kit("ihp-sg13g2") == "ihp-sg13g2"
     with pytest.raises(ValueError, match="nokit"):
-        L.check_kit("nokit")
+        layers.check_kit("nokit")

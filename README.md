@@ -65,6 +65,6 @@ The library then appears in the library browser. Cell scripts in `cells/CELL/lay
 | `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `doc/` | design review table |
-| `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for inputs taken from elsewhere |
+| `tests/` | pytest tests and `cases/`, the inputs we write (no input is taken from elsewhere yet, so there is no `fixtures/`) |
 
 `make update-views` copies rebuilt LEF and tracks over the committed ones after a layout change.
