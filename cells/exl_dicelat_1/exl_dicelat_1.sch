@@ -12,7 +12,7 @@ C {iopin.sym} -300 -320 0 0 {name=p5 lab=VSS}
 T {input inverter} -60 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=MP_IN
 l=0.13u
-w=0.75u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -550 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -520 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -320 0 0 {name=MN_IN
 l=0.13u
-w=0.50u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -305,7 +305,7 @@ C {lab_pin.sym} 1420 100 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {data inverter for the odd nodes} 740 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -520 0 0 {name=MP_INB
 l=0.13u
-w=0.75u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -317,7 +317,7 @@ C {lab_pin.sym} 820 -550 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -520 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -320 0 0 {name=MN_INB
 l=0.13u
-w=0.50u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos

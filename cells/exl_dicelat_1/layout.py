@@ -6,7 +6,7 @@ latch = Assembly("exl_dicelat_1", sites=25)
 
 # INPUT INVERTERS
 # d_p sits left of the shared rail, so the D pin keeps two Metal2 tracks at the edge.
-latch.stack(1.37, n=(0.50, ["d_p", "d_n", "VSS", "D", "d_n"]), p=(0.75, ["d_p", "d_n", "VDD", "D", "d_n"]))
+latch.stack(1.37, n=(0.74, ["d_p", "d_n", "VSS", "D", "d_n"]), p=(1.12, ["d_p", "d_n", "VDD", "D", "d_n"]))
 
 # DICE HALF A: n0 AND n1
 latch.gate(2.90, 0.30, 0.30, ["d_n", "clk_p", "n0"], ["d_n", "clk_n", "n0"])
