@@ -15,7 +15,6 @@ LEF_ARGS_exl_fill_1 := --class spacer
 LEF_ARGS_exl_fill_2 := --class spacer
 LEF_ARGS_exl_fill_4 := --class spacer
 LEF_ARGS_exl_fill_8 := --class spacer
-LEF_ARGS_exl_dicelat_1 := --direction D=input GATE=input Q=output
 
 .PHONY: all gds netlists lef extract test signoff update-views clean
 
@@ -40,7 +39,7 @@ build/lef/exlatch_site.lef: exlatch/template.py exlatch/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m exlatch.lef --site $@
 
-build/lef/%.lef: build/gds/%.gds exlatch/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym exlatch/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m exlatch.lef $< $* $@ $(LEF_ARGS_$*)
 

@@ -1,8 +1,8 @@
-"""LEF abstracts of the Exlatch cells, read from their GDS."""
-
 import argparse
 import os
+import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -10,6 +10,8 @@ from exlatch import layers, template
 
 CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
 DIRECTIONS = ("input", "output", "inout")
+SYMBOL_DIRECTIONS = {"in": "input", "out": "output", "inout": "inout"}
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 RAILS = {"VDD": "POWER", "VSS": "GROUND"}
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -135,6 +137,36 @@ def find_pins(layout, cell, name, directions):
     return pins
 
 
+def read_directions(symbol):
+    """Signal pin name to LEF direction, from the pin boxes (B 5) of an xschem symbol."""
+    if not os.path.isfile(symbol):
+        raise LefError(f"symbol {symbol} not found")
+    with open(symbol) as stream:
+        text = stream.read()
+
+    found = {}
+    boxes = re.findall(r"^B 5(?: +\S+){4} *\{([^}]*)\}", text, re.M)
+    if not boxes:
+        raise LefError(f"symbol {symbol} has no pins (no B 5 boxes)")
+    for attributes in boxes:
+        values = {key: value.strip('"') for key, value in re.findall(r'(\w+)=("[^"]*"|\S+)', attributes)}
+        pin = values.get("name")
+        if not pin:
+            raise LefError(f"symbol {symbol}: a pin box has no name")
+        if pin in found:
+            raise LefError(f"symbol {symbol}: pin {pin} is drawn twice")
+        if "dir" not in values:
+            raise LefError(f"symbol {symbol}: pin {pin} has no dir")
+        if values["dir"] not in SYMBOL_DIRECTIONS:
+            raise LefError(f"symbol {symbol}: pin {pin} has dir={values['dir']}, not one of {', '.join(SYMBOL_DIRECTIONS)}")
+        found[pin] = values["dir"]
+
+    for rail in RAILS:
+        if found.get(rail, "inout") != "inout":
+            raise LefError(f"symbol {symbol}: rail {rail} has dir={found[rail]}, a rail is inout")
+    return {pin: SYMBOL_DIRECTIONS[word] for pin, word in found.items() if pin not in RAILS}
+
+
 # WRITING
 
 def geometry(region, indent):
@@ -230,16 +262,6 @@ def write_site(path):
 
 # COMMAND LINE
 
-def parse_directions(items):
-    directions = {}
-    for item in items:
-        pin, separator, direction = item.partition("=")
-        if not separator or not pin or not direction:
-            raise LefError(f"direction {item!r} is not of the form PIN=input|output|inout")
-        directions[pin] = direction
-    return directions
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m exlatch.lef", description="Write the LEF abstract of one cell.")
     parser.add_argument("gds", nargs="?")
@@ -247,7 +269,7 @@ def main(argv=None):
     parser.add_argument("out", nargs="?")
     parser.add_argument("--class", dest="cell_class", choices=sorted(CLASSES), default="core")
     parser.add_argument("--kit", default=layers.KIT)
-    parser.add_argument("--direction", action="extend", nargs="+", default=[], metavar="PIN=DIRECTION")
+    parser.add_argument("--symbol", help="xschem symbol that gives the pin directions (default cells/CELL/CELL.sym)")
     parser.add_argument("--site", metavar="OUT", help="write the site LEF instead")
     args = parser.parse_args(argv)
 
@@ -259,7 +281,8 @@ def main(argv=None):
             return 0
         if not (args.gds and args.cell and args.out):
             raise LefError("give GDS CELL OUT, or --site OUT")
-        write_lef(args.gds, args.cell, args.out, args.cell_class, parse_directions(args.direction), args.kit)
+        symbol = args.symbol or str(CELLS / args.cell / f"{args.cell}.sym")
+        write_lef(args.gds, args.cell, args.out, args.cell_class, read_directions(symbol), args.kit)
     except (LefError, OSError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,8 @@ import pytest
 from exlatch import lef, template
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE_SCRIPT = Path(__file__).resolve().parent / "cases" / "make_lef_case.py"
+CASES = Path(__file__).resolve().parent / "cases"
+CASE_SCRIPT = CASES / "make_lef_case.py"
 
 spec = importlib.util.spec_from_file_location("make_lef_case", CASE_SCRIPT)
 case = importlib.util.module_from_spec(spec)
@@ -154,10 +156,30 @@ def test_command_line(tmp_path):
     gds = case.draw(str(tmp_path / "case.gds"))
     out = tmp_path / "case.lef"
     result = subprocess.run([sys.executable, "-m", "exlatch.lef", gds, case.CELL, str(out),
-                             "--class", "core", "--kit", "ihp-sg13g2", "--direction", "A=input"],
+                             "--class", "core", "--kit", "ihp-sg13g2", "--symbol", str(CASES / "lef_case.sym")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "PIN A" in out.read_text()
+    assert parse(out.read_text())["pins"]["A"]["DIRECTION"] == "INPUT"
+
+
+# DIRECTIONS FROM THE SYMBOL
+
+def test_directions_from_symbol():
+    assert lef.read_directions(str(CASES / "lef_case.sym")) == {"A": "input"}
+    symbol = ROOT / "cells" / "exl_dicelat_1" / "exl_dicelat_1.sym"
+    assert lef.read_directions(str(symbol)) == {"D": "input", "GATE": "input", "Q": "output"}
+
+
+@pytest.mark.parametrize("symbol, message", [
+    ("lef_case_nodir.sym", "pin A has no dir"),
+    ("lef_case_baddir.sym", "pin A has dir=sideways"),
+    ("lef_case_rail_in.sym", "rail VSS has dir=in"),
+    ("none.sym", "not found"),
+    ("garbled.spice", "no pins"),
+], ids=["no_dir", "unknown_dir", "rail_in", "missing", "garbled"])
+def test_bad_symbol(symbol, message):
+    with pytest.raises(lef.LefError, match=message):
+        lef.read_directions(str(CASES / symbol))
 
 
 # FAILING INPUTS
@@ -201,9 +223,10 @@ def test_failing_input(tmp_path, make, cell, directions, kit, message):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["none.gds", "lef_case", "out.lef", "--direction", "A=input"], "not found"),
-    (["case.gds", "lef_case", "out.lef"], "A has no direction"),
-    (["case.gds", "lef_case", "out.lef", "--direction", "A=input", "--kit", "nokit"], "nokit"),
+    (["none.gds", "lef_case", "out.lef", "--symbol", str(CASES / "lef_case.sym")], "not found"),
+    (["case.gds", "lef_case", "out.lef"], "symbol .*lef_case.sym not found"),
+    (["case.gds", "lef_case", "out.lef", "--symbol", str(CASES / "lef_case_nodir.sym")], "pin A has no dir"),
+    (["case.gds", "lef_case", "out.lef", "--symbol", str(CASES / "lef_case.sym"), "--kit", "nokit"], "nokit"),
 ])
 def test_command_line_fails(tmp_path, arguments, message):
     case.draw(str(tmp_path / "case.gds"))
@@ -213,5 +236,5 @@ def test_command_line_fails(tmp_path, arguments, message):
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and message in lines[0], result.stderr
+    assert len(lines) == 1 and re.search(message, lines[0]), result.stderr
     assert not (tmp_path / "out.lef").exists()
