@@ -21,6 +21,16 @@ METALS = [
     ("Metal2", layers.METAL2, layers.METAL2_PIN, layers.METAL2_TEXT),
 ]
 
+# CONDUCTORS and the pairs that touch
+CONDUCTORS = {
+    "Activ": layers.ACTIV, "GatPoly": layers.GATPOLY, "Cont": layers.CONT, "Metal1": layers.METAL1,
+    "Metal1.pin": layers.METAL1_PIN, "Via1": layers.VIA1, "Metal2": layers.METAL2, "Metal2.pin": layers.METAL2_PIN,
+}
+CONTACTS = [
+    ("Metal1", "Metal1.pin"), ("Metal2", "Metal2.pin"), ("Metal1", "Via1"), ("Via1", "Metal2"),
+    ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diffusion"),
+]
+
 
 class LefError(ValueError):
     pass
@@ -98,11 +108,12 @@ def size_of(layout, cell, name):
 # PINS
 
 def find_pins(layout, cell, name, directions):
-    """Pin name to {LEF layer: region}, from labels that sit inside pin-purpose shapes."""
+    """Pin name to {LEF layer: region}, from labels that sit inside pin-purpose shapes, and to the labels' points."""
     pins = {}
+    anchors = {}
     for metal, _, pin_layer, text_layer in METALS:
         pin_shapes = list(flat_region(layout, cell, pin_layer).each())
-        owners = [set() for _ in pin_shapes]
+        owners = [{} for _ in pin_shapes]
 
         for label, point in flat_texts(layout, cell, text_layer):
             under = [i for i, shape in enumerate(pin_shapes) if shape.inside(point)]
@@ -112,7 +123,7 @@ def find_pins(layout, cell, name, directions):
                                    f"({um(point.x)}, {um(point.y)}) has no {metal}.pin shape under it")
                 continue
             for i in under:
-                owners[i].add(label)
+                owners[i].setdefault(label, point)
 
         for shape, labels in zip(pin_shapes, owners):
             where = f"{metal}.pin shape at ({um(shape.bbox().left)}, {um(shape.bbox().bottom)})"
@@ -120,8 +131,9 @@ def find_pins(layout, cell, name, directions):
                 raise LefError(f"cell {name}: {where} has no label on {metal}.text")
             if len(labels) > 1:
                 raise LefError(f"cell {name}: {where} carries several labels: {', '.join(sorted(labels))}")
-            ports = pins.setdefault(labels.pop(), {})
-            ports.setdefault(metal, db.Region()).insert(shape)
+            (label, point), = labels.items()
+            pins.setdefault(label, {}).setdefault(metal, db.Region()).insert(shape)
+            anchors.setdefault(label, []).append((metal, point))
 
     for rail in RAILS:
         if rail not in pins:
@@ -134,7 +146,7 @@ def find_pins(layout, cell, name, directions):
             raise LefError(f"cell {name}: a direction is given for {pin}, which is not a signal pin of the cell")
         if direction.lower() not in DIRECTIONS:
             raise LefError(f"cell {name}: direction {direction} of pin {pin} is not one of {', '.join(DIRECTIONS)}")
-    return pins
+    return pins, anchors
 
 
 def read_directions(symbol):
@@ -167,6 +179,54 @@ def read_directions(symbol):
     return {pin: SYMBOL_DIRECTIONS[word] for pin, word in found.items() if pin not in RAILS}
 
 
+# NETS
+
+def connectivity(layout, cell):
+    """LayoutToNetlist over Metal2 down to GatPoly and diffusion, which the gates cut into sources and drains."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = {}
+    for name, layer in CONDUCTORS.items():
+        index = layout.find_layer(*layer)
+        regions[name] = extractor.make_layer(name) if index is None else extractor.make_layer(index, name)
+    regions["diffusion"] = regions["Activ"] - regions["GatPoly"]
+    extractor.register(regions["diffusion"], "diffusion")
+
+    for name, region in regions.items():
+        if name != "Activ":
+            extractor.connect(region)
+    for one, other in CONTACTS:
+        extractor.connect(regions[one], regions[other])
+    extractor.extract_netlist()
+    return extractor, regions
+
+
+def pin_nets(layout, cell, name, anchors):
+    """Pin name to {LEF layer: region} of all the metal on the pin's net."""
+    extractor, regions = connectivity(layout, cell)
+    owner = {}
+    metal = {}
+    for pin, points in sorted(anchors.items()):
+        nets = {}
+        for layer, point in points:
+            net = extractor.probe_net(regions[f"{layer}.pin"], point)
+            if net is None:
+                raise LefError(f"cell {name}: no net found under pin {pin} at ({um(point.x)}, {um(point.y)})")
+            nets[net.cluster_id] = net
+        for cluster, net in nets.items():
+            if cluster in owner and owner[cluster] != pin:
+                raise LefError(f"cell {name}: pins {owner[cluster]} and {pin} are on one net")
+            owner[cluster] = pin
+
+        shapes = metal.setdefault(pin, {})
+        for layer, *_ in METALS:
+            region = db.Region()
+            for net in nets.values():
+                region += extractor.shapes_of_net(net, regions[layer], True)
+                region += extractor.shapes_of_net(net, regions[f"{layer}.pin"], True)
+            shapes[layer] = region.merged()
+    return metal
+
+
 # WRITING
 
 def geometry(region, indent):
@@ -195,7 +255,14 @@ def abstract(gds, cell_name, cell_class="core", directions=None, kit=layers.KIT)
 
     layout, cell = read_cell(gds, cell_name)
     box = size_of(layout, cell, cell_name)
-    pins = find_pins(layout, cell, cell_name, directions)
+    pins, anchors = find_pins(layout, cell, cell_name, directions)
+
+    # Every Metal1 shape of a signal net goes into its PORT, so that no OBS ends against a Via1 pad
+    # on the pin. Its Metal2 stays OBS: inner Metal2 runs off the track grid and is not for access.
+    nets = pin_nets(layout, cell, cell_name, anchors)
+    for pin in pins:
+        if pin not in RAILS:
+            pins[pin]["Metal1"] = pins[pin].get("Metal1", db.Region()) + nets[pin]["Metal1"]
 
     lines = [
         f"# Generated by exlatch/lef.py from the layout of {cell_name}; do not edit.",
@@ -227,10 +294,13 @@ def abstract(gds, cell_name, cell_class="core", directions=None, kit=layers.KIT)
             lines += geometry(region, "        ")
         lines += ["    END", f"  END {pin}"]
 
-    # drawn metal outside the pins
+    # drawn metal outside the ports
     obstructions = []
-    for metal, drawing, pin_layer, _ in METALS:
-        rest = flat_region(layout, cell, drawing) - flat_region(layout, cell, pin_layer)
+    for metal, drawing, _, _ in METALS:
+        ports = db.Region()
+        for shapes in pins.values():
+            ports += shapes.get(metal, db.Region())
+        rest = flat_region(layout, cell, drawing) - ports
         if not rest.is_empty():
             obstructions.append(f"    LAYER {metal} ;")
             obstructions += geometry(rest, "      ")

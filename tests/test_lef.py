@@ -95,7 +95,8 @@ def test_pins(good):
     _, text = good
     pins = parse(text)["pins"]
     assert sorted(pins) == ["A", "VDD", "VSS"]
-    assert pins["A"]["rects"] == {"Metal1": [case.A_BAR]}
+    assert sorted(pins["A"]["rects"]) == ["Metal1"]
+    assert (region(pins["A"]["rects"]["Metal1"]) ^ region([case.A_BAR, case.A_STUB])).is_empty()
     assert (pins["A"]["USE"], pins["A"]["DIRECTION"]) == ("SIGNAL", "INPUT")
     assert pins["VDD"]["rects"] == {"Metal1": [(0.0, 7.34, 1.92, 7.78)]}
     assert pins["VSS"]["rects"] == {"Metal1": [(0.0, -0.22, 1.92, 0.22)]}
@@ -129,8 +130,7 @@ def test_obs_layers(good):
     metal1 = region(obs["Metal1"])
     inner = region([case.INNER_M1]).moved(1500, 5000)
     assert (inner - metal1).is_empty()
-    assert (region([case.A_STUB]) - metal1).is_empty()
-    assert (metal1 & region([case.A_BAR])).is_empty()
+    assert (metal1 & region([case.A_BAR, case.A_STUB])).is_empty()
 
 
 def test_diagonal_obs_is_polygon(tmp_path):
@@ -160,6 +160,34 @@ def test_command_line(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert parse(out.read_text())["pins"]["A"]["DIRECTION"] == "INPUT"
+
+
+# PORTS OF WHOLE NETS
+
+def test_port_takes_the_whole_net(tmp_path):
+    gds = case.draw_nets(str(tmp_path / "nets.gds"))
+    macro = parse(lef.abstract(gds, case.NET_CELL, "core", DIRECTIONS))
+    port = region(macro["pins"]["A"]["rects"]["Metal1"])
+    net = region([case.A_BAR, case.A_STUB_LOW, case.A_POLY_M1, case.A_VIA_M1, case.A_DIFF_M1])
+    assert (port ^ net).is_empty()
+    assert sorted(macro["pins"]["A"]["rects"]) == ["Metal1"]
+
+    # the other side of the gate, the rail's stub and n0 stay OBS, and so does A's own Metal2
+    assert (region(macro["obs"]["Metal1"]) ^ region([case.B_M1, case.RAIL_STUB, case.N0_NET_WIRE])).is_empty()
+    assert (region(macro["obs"]["Metal2"]) ^ region([case.A_M2])).is_empty()
+    assert macro["pins"]["VSS"]["rects"] == {"Metal1": [(0.0, -0.22, 1.92, 0.22)]}
+
+
+def test_pins_on_one_net(tmp_path):
+    gds = case.draw_nets(str(tmp_path / "nets.gds"), b_pin=True)
+    with pytest.raises(lef.LefError, match="pins A and B are on one net"):
+        lef.abstract(gds, case.NET_CELL, "core", {"A": "input", "B": "input"})
+
+
+def test_pin_on_a_rail(tmp_path):
+    gds = case.draw_nets(str(tmp_path / "nets.gds"), to_rail=True)
+    with pytest.raises(lef.LefError, match="pins A and VSS are on one net"):
+        lef.abstract(gds, case.NET_CELL, "core", DIRECTIONS)
 
 
 # DIRECTIONS FROM THE SYMBOL
