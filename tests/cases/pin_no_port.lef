@@ -1,0 +1,39 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO pin_case
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN pin_case 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE ExlSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+END pin_case
+
+END LIBRARY
