@@ -56,12 +56,22 @@ klayout -e -rm exlatch/pcells/klayout_macro.py
 
 The library then appears in the library browser. Cell scripts in `cells/CELL/layout.py` place the PCells through `exlatch/assemble.py`, wire them and write a flat `build/gds/CELL.gds`.
 
+## LEF abstracts
+
+`exlatch/lef.py` writes each cell's LEF from its GDS. The pin directions are the pin types of the cell's xschem symbol (`dir=in`, `out` or `inout`). As in the kit's LEF, every Metal1 shape of a signal pin's net is in the pin's PORT, with the net traced through Metal2, Via1, contacts, poly and source and drain diffusion. The net's own Metal2 is OBS with all other metal, because inner Metal2 runs on diffusion columns off the routing grid and is not meant for access. The rails keep only the rail bars in their PORT.
+
+The `pin_access` bench (`exlatch/pinaccess.py`) reads the committed LEF of every row cell. For each signal pin it counts the Metal2 tracks (0.48 um from the cell origin, with the cell placed N and FN) at which one of the kit's Via1 definitions fits with its Metal1 pad inside the PORT and 0.18 um from other Metal1, and its Metal2 pad 0.21 um from other Metal2. It prints `lef_min_tracks`, the least count over all pins, for the spec row `pin_access_lef`:
+
+```
+python3 -m exlatch.pinaccess signoff/exlatch.toml
+```
+
 ## Files
 
 | folder | holds |
 |---|---|
-| `exlatch/` | template, layers, PCells, assembler, LEF generator, netlister, ngspice helpers |
-| `cells/CELL/` | xschem schematic and symbol (the source of the netlist) and the layout script |
+| `exlatch/` | template, layers, PCells, assembler, LEF generator, pin access bench, netlister, ngspice helpers |
+| `cells/CELL/` | xschem schematic and symbol (the source of the netlist and of the LEF pin directions) and the layout script |
 | `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `doc/` | design review table |
