@@ -1,8 +1,8 @@
-"""LEF abstracts of the Exlatch cells, read from their GDS."""
-
 import argparse
 import os
+import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -10,6 +10,8 @@ from exlatch import layers, template
 
 CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
 DIRECTIONS = ("input", "output", "inout")
+SYMBOL_DIRECTIONS = {"in": "input", "out": "output", "inout": "inout"}
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 RAILS = {"VDD": "POWER", "VSS": "GROUND"}
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -17,6 +19,16 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 METALS = [
     ("Metal1", layers.METAL1, layers.METAL1_PIN, layers.METAL1_TEXT),
     ("Metal2", layers.METAL2, layers.METAL2_PIN, layers.METAL2_TEXT),
+]
+
+# CONDUCTORS and the pairs that touch
+CONDUCTORS = {
+    "Activ": layers.ACTIV, "GatPoly": layers.GATPOLY, "Cont": layers.CONT, "Metal1": layers.METAL1,
+    "Metal1.pin": layers.METAL1_PIN, "Via1": layers.VIA1, "Metal2": layers.METAL2, "Metal2.pin": layers.METAL2_PIN,
+}
+CONTACTS = [
+    ("Metal1", "Metal1.pin"), ("Metal2", "Metal2.pin"), ("Metal1", "Via1"), ("Via1", "Metal2"),
+    ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diffusion"),
 ]
 
 
@@ -96,11 +108,12 @@ def size_of(layout, cell, name):
 # PINS
 
 def find_pins(layout, cell, name, directions):
-    """Pin name to {LEF layer: region}, from labels that sit inside pin-purpose shapes."""
+    """Pin name to {LEF layer: region}, from labels that sit inside pin-purpose shapes, and to the labels' points."""
     pins = {}
+    anchors = {}
     for metal, _, pin_layer, text_layer in METALS:
         pin_shapes = list(flat_region(layout, cell, pin_layer).each())
-        owners = [set() for _ in pin_shapes]
+        owners = [{} for _ in pin_shapes]
 
         for label, point in flat_texts(layout, cell, text_layer):
             under = [i for i, shape in enumerate(pin_shapes) if shape.inside(point)]
@@ -110,7 +123,7 @@ def find_pins(layout, cell, name, directions):
                                    f"({um(point.x)}, {um(point.y)}) has no {metal}.pin shape under it")
                 continue
             for i in under:
-                owners[i].add(label)
+                owners[i].setdefault(label, point)
 
         for shape, labels in zip(pin_shapes, owners):
             where = f"{metal}.pin shape at ({um(shape.bbox().left)}, {um(shape.bbox().bottom)})"
@@ -118,8 +131,9 @@ def find_pins(layout, cell, name, directions):
                 raise LefError(f"cell {name}: {where} has no label on {metal}.text")
             if len(labels) > 1:
                 raise LefError(f"cell {name}: {where} carries several labels: {', '.join(sorted(labels))}")
-            ports = pins.setdefault(labels.pop(), {})
-            ports.setdefault(metal, db.Region()).insert(shape)
+            (label, point), = labels.items()
+            pins.setdefault(label, {}).setdefault(metal, db.Region()).insert(shape)
+            anchors.setdefault(label, []).append((metal, point))
 
     for rail in RAILS:
         if rail not in pins:
@@ -132,7 +146,85 @@ def find_pins(layout, cell, name, directions):
             raise LefError(f"cell {name}: a direction is given for {pin}, which is not a signal pin of the cell")
         if direction.lower() not in DIRECTIONS:
             raise LefError(f"cell {name}: direction {direction} of pin {pin} is not one of {', '.join(DIRECTIONS)}")
-    return pins
+    return pins, anchors
+
+
+def read_directions(symbol):
+    """Signal pin name to LEF direction, from the pin boxes (B 5) of an xschem symbol."""
+    if not os.path.isfile(symbol):
+        raise LefError(f"symbol {symbol} not found")
+    with open(symbol) as stream:
+        text = stream.read()
+
+    found = {}
+    boxes = re.findall(r"^B 5(?: +\S+){4} *\{([^}]*)\}", text, re.M)
+    if not boxes:
+        raise LefError(f"symbol {symbol} has no pins (no B 5 boxes)")
+    for attributes in boxes:
+        values = {key: value.strip('"') for key, value in re.findall(r'(\w+)=("[^"]*"|\S+)', attributes)}
+        pin = values.get("name")
+        if not pin:
+            raise LefError(f"symbol {symbol}: a pin box has no name")
+        if pin in found:
+            raise LefError(f"symbol {symbol}: pin {pin} is drawn twice")
+        if "dir" not in values:
+            raise LefError(f"symbol {symbol}: pin {pin} has no dir")
+        if values["dir"] not in SYMBOL_DIRECTIONS:
+            raise LefError(f"symbol {symbol}: pin {pin} has dir={values['dir']}, not one of {', '.join(SYMBOL_DIRECTIONS)}")
+        found[pin] = values["dir"]
+
+    for rail in RAILS:
+        if found.get(rail, "inout") != "inout":
+            raise LefError(f"symbol {symbol}: rail {rail} has dir={found[rail]}, a rail is inout")
+    return {pin: SYMBOL_DIRECTIONS[word] for pin, word in found.items() if pin not in RAILS}
+
+
+# NETS
+
+def connectivity(layout, cell):
+    """LayoutToNetlist over Metal2 down to GatPoly and diffusion, which the gates cut into sources and drains."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = {}
+    for name, layer in CONDUCTORS.items():
+        index = layout.find_layer(*layer)
+        regions[name] = extractor.make_layer(name) if index is None else extractor.make_layer(index, name)
+    regions["diffusion"] = regions["Activ"] - regions["GatPoly"]
+    extractor.register(regions["diffusion"], "diffusion")
+
+    for name, region in regions.items():
+        if name != "Activ":
+            extractor.connect(region)
+    for one, other in CONTACTS:
+        extractor.connect(regions[one], regions[other])
+    extractor.extract_netlist()
+    return extractor, regions
+
+
+def pin_nets(layout, cell, name, anchors):
+    """Pin name to {LEF layer: region} of all the metal on the pin's net."""
+    extractor, regions = connectivity(layout, cell)
+    owner = {}
+    metal = {}
+    for pin, points in sorted(anchors.items()):
+        nets = {}
+        for layer, point in points:
+            net = extractor.probe_net(regions[f"{layer}.pin"], point)
+            if net is None:
+                raise LefError(f"cell {name}: no net found under pin {pin} at ({um(point.x)}, {um(point.y)})")
+            nets[net.cluster_id] = net
+        for cluster, net in nets.items():
+            if cluster in owner and owner[cluster] != pin:
+                raise LefError(f"cell {name}: pins {owner[cluster]} and {pin} are on one net")
+            owner[cluster] = pin
+
+        shapes = metal.setdefault(pin, {})
+        for layer, *_ in METALS:
+            region = db.Region()
+            for net in nets.values():
+                region += extractor.shapes_of_net(net, regions[layer], True)
+                region += extractor.shapes_of_net(net, regions[f"{layer}.pin"], True)
+            shapes[layer] = region.merged()
+    return metal
 
 
 # WRITING
@@ -163,7 +255,14 @@ def abstract(gds, cell_name, cell_class="core", directions=None, kit=layers.KIT)
 
     layout, cell = read_cell(gds, cell_name)
     box = size_of(layout, cell, cell_name)
-    pins = find_pins(layout, cell, cell_name, directions)
+    pins, anchors = find_pins(layout, cell, cell_name, directions)
+
+    # Every Metal1 shape of a signal net goes into its PORT, so that no OBS ends against a Via1 pad
+    # on the pin. Its Metal2 stays OBS: inner Metal2 runs off the track grid and is not for access.
+    nets = pin_nets(layout, cell, cell_name, anchors)
+    for pin in pins:
+        if pin not in RAILS:
+            pins[pin]["Metal1"] = pins[pin].get("Metal1", db.Region()) + nets[pin]["Metal1"]
 
     lines = [
         f"# Generated by exlatch/lef.py from the layout of {cell_name}; do not edit.",
@@ -195,10 +294,13 @@ def abstract(gds, cell_name, cell_class="core", directions=None, kit=layers.KIT)
             lines += geometry(region, "        ")
         lines += ["    END", f"  END {pin}"]
 
-    # drawn metal outside the pins
+    # drawn metal outside the ports
     obstructions = []
-    for metal, drawing, pin_layer, _ in METALS:
-        rest = flat_region(layout, cell, drawing) - flat_region(layout, cell, pin_layer)
+    for metal, drawing, _, _ in METALS:
+        ports = db.Region()
+        for shapes in pins.values():
+            ports += shapes.get(metal, db.Region())
+        rest = flat_region(layout, cell, drawing) - ports
         if not rest.is_empty():
             obstructions.append(f"    LAYER {metal} ;")
             obstructions += geometry(rest, "      ")
@@ -230,16 +332,6 @@ def write_site(path):
 
 # COMMAND LINE
 
-def parse_directions(items):
-    directions = {}
-    for item in items:
-        pin, separator, direction = item.partition("=")
-        if not separator or not pin or not direction:
-            raise LefError(f"direction {item!r} is not of the form PIN=input|output|inout")
-        directions[pin] = direction
-    return directions
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m exlatch.lef", description="Write the LEF abstract of one cell.")
     parser.add_argument("gds", nargs="?")
@@ -247,7 +339,7 @@ def main(argv=None):
     parser.add_argument("out", nargs="?")
     parser.add_argument("--class", dest="cell_class", choices=sorted(CLASSES), default="core")
     parser.add_argument("--kit", default=layers.KIT)
-    parser.add_argument("--direction", action="extend", nargs="+", default=[], metavar="PIN=DIRECTION")
+    parser.add_argument("--symbol", help="xschem symbol that gives the pin directions (default cells/CELL/CELL.sym)")
     parser.add_argument("--site", metavar="OUT", help="write the site LEF instead")
     args = parser.parse_args(argv)
 
@@ -259,7 +351,8 @@ def main(argv=None):
             return 0
         if not (args.gds and args.cell and args.out):
             raise LefError("give GDS CELL OUT, or --site OUT")
-        write_lef(args.gds, args.cell, args.out, args.cell_class, parse_directions(args.direction), args.kit)
+        symbol = args.symbol or str(CELLS / args.cell / f"{args.cell}.sym")
+        write_lef(args.gds, args.cell, args.out, args.cell_class, read_directions(symbol), args.kit)
     except (LefError, OSError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,8 @@ import pytest
 from exlatch import lef, template
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE_SCRIPT = Path(__file__).resolve().parent / "cases" / "make_lef_case.py"
+CASES = Path(__file__).resolve().parent / "cases"
+CASE_SCRIPT = CASES / "make_lef_case.py"
 
 spec = importlib.util.spec_from_file_location("make_lef_case", CASE_SCRIPT)
 case = importlib.util.module_from_spec(spec)
@@ -93,7 +95,8 @@ def test_pins(good):
     _, text = good
     pins = parse(text)["pins"]
     assert sorted(pins) == ["A", "VDD", "VSS"]
-    assert pins["A"]["rects"] == {"Metal1": [case.A_BAR]}
+    assert sorted(pins["A"]["rects"]) == ["Metal1"]
+    assert (region(pins["A"]["rects"]["Metal1"]) ^ region([case.A_BAR, case.A_STUB])).is_empty()
     assert (pins["A"]["USE"], pins["A"]["DIRECTION"]) == ("SIGNAL", "INPUT")
     assert pins["VDD"]["rects"] == {"Metal1": [(0.0, 7.34, 1.92, 7.78)]}
     assert pins["VSS"]["rects"] == {"Metal1": [(0.0, -0.22, 1.92, 0.22)]}
@@ -127,8 +130,7 @@ def test_obs_layers(good):
     metal1 = region(obs["Metal1"])
     inner = region([case.INNER_M1]).moved(1500, 5000)
     assert (inner - metal1).is_empty()
-    assert (region([case.A_STUB]) - metal1).is_empty()
-    assert (metal1 & region([case.A_BAR])).is_empty()
+    assert (metal1 & region([case.A_BAR, case.A_STUB])).is_empty()
 
 
 def test_diagonal_obs_is_polygon(tmp_path):
@@ -154,10 +156,58 @@ def test_command_line(tmp_path):
     gds = case.draw(str(tmp_path / "case.gds"))
     out = tmp_path / "case.lef"
     result = subprocess.run([sys.executable, "-m", "exlatch.lef", gds, case.CELL, str(out),
-                             "--class", "core", "--kit", "ihp-sg13g2", "--direction", "A=input"],
+                             "--class", "core", "--kit", "ihp-sg13g2", "--symbol", str(CASES / "lef_case.sym")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "PIN A" in out.read_text()
+    assert parse(out.read_text())["pins"]["A"]["DIRECTION"] == "INPUT"
+
+
+# PORTS OF WHOLE NETS
+
+def test_port_takes_the_whole_net(tmp_path):
+    gds = case.draw_nets(str(tmp_path / "nets.gds"))
+    macro = parse(lef.abstract(gds, case.NET_CELL, "core", DIRECTIONS))
+    port = region(macro["pins"]["A"]["rects"]["Metal1"])
+    net = region([case.A_BAR, case.A_STUB_LOW, case.A_POLY_M1, case.A_VIA_M1, case.A_DIFF_M1])
+    assert (port ^ net).is_empty()
+    assert sorted(macro["pins"]["A"]["rects"]) == ["Metal1"]
+
+    # the other side of the gate, the rail's stub and n0 stay OBS, and so does A's own Metal2
+    assert (region(macro["obs"]["Metal1"]) ^ region([case.B_M1, case.RAIL_STUB, case.N0_NET_WIRE])).is_empty()
+    assert (region(macro["obs"]["Metal2"]) ^ region([case.A_M2])).is_empty()
+    assert macro["pins"]["VSS"]["rects"] == {"Metal1": [(0.0, -0.22, 1.92, 0.22)]}
+
+
+def test_pins_on_one_net(tmp_path):
+    gds = case.draw_nets(str(tmp_path / "nets.gds"), b_pin=True)
+    with pytest.raises(lef.LefError, match="pins A and B are on one net"):
+        lef.abstract(gds, case.NET_CELL, "core", {"A": "input", "B": "input"})
+
+
+def test_pin_on_a_rail(tmp_path):
+    gds = case.draw_nets(str(tmp_path / "nets.gds"), to_rail=True)
+    with pytest.raises(lef.LefError, match="pins A and VSS are on one net"):
+        lef.abstract(gds, case.NET_CELL, "core", DIRECTIONS)
+
+
+# DIRECTIONS FROM THE SYMBOL
+
+def test_directions_from_symbol():
+    assert lef.read_directions(str(CASES / "lef_case.sym")) == {"A": "input"}
+    symbol = ROOT / "cells" / "exl_dicelat_1" / "exl_dicelat_1.sym"
+    assert lef.read_directions(str(symbol)) == {"D": "input", "GATE": "input", "Q": "output"}
+
+
+@pytest.mark.parametrize("symbol, message", [
+    ("lef_case_nodir.sym", "pin A has no dir"),
+    ("lef_case_baddir.sym", "pin A has dir=sideways"),
+    ("lef_case_rail_in.sym", "rail VSS has dir=in"),
+    ("none.sym", "not found"),
+    ("garbled.spice", "no pins"),
+], ids=["no_dir", "unknown_dir", "rail_in", "missing", "garbled"])
+def test_bad_symbol(symbol, message):
+    with pytest.raises(lef.LefError, match=message):
+        lef.read_directions(str(CASES / symbol))
 
 
 # FAILING INPUTS
@@ -201,9 +251,10 @@ def test_failing_input(tmp_path, make, cell, directions, kit, message):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["none.gds", "lef_case", "out.lef", "--direction", "A=input"], "not found"),
-    (["case.gds", "lef_case", "out.lef"], "A has no direction"),
-    (["case.gds", "lef_case", "out.lef", "--direction", "A=input", "--kit", "nokit"], "nokit"),
+    (["none.gds", "lef_case", "out.lef", "--symbol", str(CASES / "lef_case.sym")], "not found"),
+    (["case.gds", "lef_case", "out.lef"], "symbol .*lef_case.sym not found"),
+    (["case.gds", "lef_case", "out.lef", "--symbol", str(CASES / "lef_case_nodir.sym")], "pin A has no dir"),
+    (["case.gds", "lef_case", "out.lef", "--symbol", str(CASES / "lef_case.sym"), "--kit", "nokit"], "nokit"),
 ])
 def test_command_line_fails(tmp_path, arguments, message):
     case.draw(str(tmp_path / "case.gds"))
@@ -213,5 +264,5 @@ def test_command_line_fails(tmp_path, arguments, message):
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and message in lines[0], result.stderr
+    assert len(lines) == 1 and re.search(message, lines[0]), result.stderr
     assert not (tmp_path / "out.lef").exists()
