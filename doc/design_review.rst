@@ -150,3 +150,28 @@ Five more cases came in later as an issue. The reporter found them by reading th
      - Yes, by reading.
      - For exl_icg_1 (step 6), a setup or hold point passes only if GCLK gives a full pulse or stays below 10 % of VDD throughout. icg_glitch sweeps right up to the published Liberty limits.
      - Not built yet, listed in ``signoff/pending`` as review2:5.
+
+Found after the first landing
+-----------------------------
+
+Two faults of the first landing were measured on the landed cell and are repaired. The figures below come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 30 26 25
+
+   * - No.
+     - Finding
+     - Measured
+     - Fix
+     - Covered by
+   * - L1
+     - D pin load of exl_dicelat_1
+     - D wired to the odd nodes through two transmission gates drew 30 fF from the D pin per rising edge, against 2.7 fF for sg13g2_dlhq_1.
+     - The odd nodes are written from d_p, a second inverter on d_n, so D loads one inverter gate. Both data inverters are 0.74/1.12 um, because at 0.50/0.75 um d_p stalled against the odd-node keepers and D to Q took 733 ps falling.
+     - ``tests/test_dicelat_load.py`` measures the charge from D per edge on the extracted netlist at the typical corner (at most 5 fF, 3.69 fF now) and compares the schematic's charge with Cox W L of the gates on D (within 25 %).
+   * - L2
+     - Pin metal written as OBS
+     - The rest of each pin's own Metal1 stood in OBS where the second Via1 pad ends, so every pin of exl_dicelat_1 had one usable Metal2 track.
+     - Every Metal1 shape of a pin's net is in its PORT. The net's Metal2 and all other nets stay in OBS.
+     - ``tests/test_lef.py`` for the PORT contents, and the ``pin_access`` bench with ``tests/test_pinaccess.py`` for the spec row pin_access_lef (2 tracks on every pin of exl_dicelat_1).
