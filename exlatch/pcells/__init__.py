@@ -1,5 +1,3 @@
-"""The Exlatch PCell library."""
-
 import klayout.db as db
 
 from exlatch.pcells.guard_ring import GuardRingFrame

@@ -1,11 +1,8 @@
-"""Geometry shared by the Exlatch PCells, in um on the row template."""
-
 import math
 
 import klayout.db as db
 
-from exlatch import layers as L
-from exlatch import template as T
+from exlatch import layers, template
 
 STRAP_WIDTH = 0.21
 GRID = 0.005
@@ -24,10 +21,10 @@ def square(cell, layer, x, y, size):
 
 def contact_rows(bottom, top):
     """Centres of a column of contacts on Activ from bottom to top, centred."""
-    usable = top - bottom - 2 * L.CNT_ACTIV_ENCLOSURE - L.CNT_SIZE
+    usable = top - bottom - 2 * layers.CNT_ACTIV_ENCLOSURE - layers.CNT_SIZE
     if usable < -1e-9:
         raise ValueError(f"Activ {top - bottom:.3f} um is too narrow for a contact")
-    pitch = L.CNT_SIZE + L.CNT_SPACE
+    pitch = layers.CNT_SIZE + layers.CNT_SPACE
     count = int(usable / pitch + 1e-9) + 1
     middle = (bottom + top) / 2
     first = middle - (count - 1) * pitch / 2
@@ -41,22 +38,22 @@ def parse_lengths(text, count):
     if len(values) != count:
         raise ValueError(f"{len(values)} lengths given for {count} devices")
     for value in values:
-        if value < L.GAT_WIDTH - 1e-9:
-            raise ValueError(f"gate length {value} um is below {L.GAT_WIDTH} um")
+        if value < layers.GAT_WIDTH - 1e-9:
+            raise ValueError(f"gate length {value} um is below {layers.GAT_WIDTH} um")
     return values
 
 
 def activ_band(kind, width):
     if kind == "n":
-        return T.NMOS_BOTTOM, T.NMOS_BOTTOM + width
+        return template.NMOS_BOTTOM, template.NMOS_BOTTOM + width
     if kind == "p":
-        return T.PMOS_TOP - width, T.PMOS_TOP
+        return template.PMOS_TOP - width, template.PMOS_TOP
     raise ValueError(f"device type {kind!r} is neither n nor p")
 
 
 def min_pitch(length):
     """Least distance between two contacted diffusion columns around one gate."""
-    raw = length + 2 * L.CNT_SPACE_GATE + L.CNT_SIZE
+    raw = length + 2 * layers.CNT_SPACE_GATE + layers.CNT_SIZE
     return round(math.ceil(round(raw / (2 * GRID), 6)) * 2 * GRID, 3)
 
 
@@ -79,8 +76,8 @@ def row(cell, kind, width, lengths, pitches, contacts=None, gate_contact="none")
     Returns the x of every diffusion column.
     """
     gates = len(lengths)
-    if width < L.ACT_WIDTH - 1e-9:
-        raise ValueError(f"width {width} um is below {L.ACT_WIDTH} um")
+    if width < layers.ACT_WIDTH - 1e-9:
+        raise ValueError(f"width {width} um is below {layers.ACT_WIDTH} um")
     if len(pitches) != gates:
         raise ValueError(f"{len(pitches)} pitches for {gates} gates")
     contacts = contacts if contacts is not None else [True] * (gates + 1)
@@ -91,25 +88,25 @@ def row(cell, kind, width, lengths, pitches, contacts=None, gate_contact="none")
         columns.append(round(columns[-1] + pitch, 3))
     centres = [(columns[index] + columns[index + 1]) / 2 for index in range(gates)]
     for index, length in enumerate(lengths):
-        room = pitches[index] / 2 - length / 2 - L.CNT_SIZE / 2
-        if (contacts[index] or contacts[index + 1]) and room < L.CNT_SPACE_GATE - 1e-9:
+        room = pitches[index] / 2 - length / 2 - layers.CNT_SIZE / 2
+        if (contacts[index] or contacts[index + 1]) and room < layers.CNT_SPACE_GATE - 1e-9:
             raise ValueError(f"pitch {pitches[index]} um leaves too little room between contact and a {length} um gate")
-        if index and centres[index] - centres[index - 1] - (length + lengths[index - 1]) / 2 < L.GAT_SPACE - 1e-9:
-            raise ValueError(f"gates {index - 1} and {index} are closer than {L.GAT_SPACE} um")
+        if index and centres[index] - centres[index - 1] - (length + lengths[index - 1]) / 2 < layers.GAT_SPACE - 1e-9:
+            raise ValueError(f"gates {index - 1} and {index} are closer than {layers.GAT_SPACE} um")
     bottom, top = activ_band(kind, width)
-    end = L.CNT_SIZE / 2 + L.CNT_ACTIV_ENCLOSURE
-    left = min(-end, centres[0] - lengths[0] / 2 - L.ACT_EXTENSION)
-    right = max(columns[-1] + end, centres[-1] + lengths[-1] / 2 + L.ACT_EXTENSION)
-    box(cell, L.ACTIV, left, bottom, right, top)
+    end = layers.CNT_SIZE / 2 + layers.CNT_ACTIV_ENCLOSURE
+    left = min(-end, centres[0] - lengths[0] / 2 - layers.ACT_EXTENSION)
+    right = max(columns[-1] + end, centres[-1] + lengths[-1] / 2 + layers.ACT_EXTENSION)
+    box(cell, layers.ACTIV, left, bottom, right, top)
 
     # GATES
     for x, length in zip(centres, lengths):
-        box(cell, L.GATPOLY, x - length / 2, bottom - L.GAT_ENDCAP, x + length / 2, top + L.GAT_ENDCAP)
+        box(cell, layers.GATPOLY, x - length / 2, bottom - layers.GAT_ENDCAP, x + length / 2, top + layers.GAT_ENDCAP)
         if gate_contact == "channel":
-            gate_pad(cell, x, top + L.CNT_POLY_SPACE_ACTIV + L.CNT_SIZE / 2 if kind == "n"
-                     else bottom - L.CNT_POLY_SPACE_ACTIV - L.CNT_SIZE / 2, standalone=True)
+            gate_pad(cell, x, top + layers.CNT_POLY_SPACE_ACTIV + layers.CNT_SIZE / 2 if kind == "n"
+                     else bottom - layers.CNT_POLY_SPACE_ACTIV - layers.CNT_SIZE / 2, standalone=True)
             y_from, y_to = (top, top + 0.3) if kind == "n" else (bottom - 0.3, bottom)
-            box(cell, L.GATPOLY, x - length / 2, y_from, x + length / 2, y_to)
+            box(cell, layers.GATPOLY, x - length / 2, y_from, x + length / 2, y_to)
         elif gate_contact != "none":
             raise ValueError(f"gate contact {gate_contact!r} is neither none nor channel")
 
@@ -119,21 +116,21 @@ def row(cell, kind, width, lengths, pitches, contacts=None, gate_contact="none")
         if not flag:
             continue
         for y in rows:
-            square(cell, L.CONT, x, y, L.CNT_SIZE)
+            square(cell, layers.CONT, x, y, layers.CNT_SIZE)
         strap_bottom, strap_top = strap_extent(kind, rows)
-        box(cell, L.METAL1, x - STRAP_WIDTH / 2, strap_bottom, x + STRAP_WIDTH / 2, strap_top)
+        box(cell, layers.METAL1, x - STRAP_WIDTH / 2, strap_bottom, x + STRAP_WIDTH / 2, strap_top)
 
     if kind == "p":
-        box(cell, L.PSD, left - L.PSD_ENCLOSE_PACTIV_NWELL, bottom - L.PSD_ENCLOSE_PGATE,
-            right + L.PSD_ENCLOSE_PACTIV_NWELL, top + L.PSD_ENCLOSE_PGATE)
+        box(cell, layers.PSD, left - layers.PSD_ENCLOSE_PACTIV_NWELL, bottom - layers.PSD_ENCLOSE_PGATE,
+            right + layers.PSD_ENCLOSE_PACTIV_NWELL, top + layers.PSD_ENCLOSE_PGATE)
     return columns
 
 
 def strap_extent(kind, rows):
     """Bottom and top of the Metal1 strap over a column of contacts."""
-    bottom = rows[0] - L.CNT_SIZE / 2 - L.M1_ENDCAP_CONT
-    top = rows[-1] + L.CNT_SIZE / 2 + L.M1_ENDCAP_CONT
-    shortfall = L.M1_AREA / STRAP_WIDTH - (top - bottom)
+    bottom = rows[0] - layers.CNT_SIZE / 2 - layers.M1_ENDCAP_CONT
+    top = rows[-1] + layers.CNT_SIZE / 2 + layers.M1_ENDCAP_CONT
+    shortfall = layers.M1_AREA / STRAP_WIDTH - (top - bottom)
     if shortfall > 0:
         # grow toward the channel to meet the Metal1 area rule
         grow = math.ceil(round(shortfall / GRID, 6)) * GRID
@@ -146,36 +143,36 @@ def strap_extent(kind, rows):
 
 def gate_pad(cell, x, y, standalone=False):
     """A contact on GatPoly with its poly and Metal1 pads."""
-    half = L.CNT_SIZE / 2 + L.CNT_POLY_ENCLOSURE
-    box(cell, L.GATPOLY, x - half, y - half, x + half, y + half)
-    square(cell, L.CONT, x, y, L.CNT_SIZE)
+    half = layers.CNT_SIZE / 2 + layers.CNT_POLY_ENCLOSURE
+    box(cell, layers.GATPOLY, x - half, y - half, x + half, y + half)
+    square(cell, layers.CONT, x, y, layers.CNT_SIZE)
     if standalone:
         # alone, the pad must meet the Metal1 area rule by itself
-        square(cell, L.METAL1, x, y, 0.31)
+        square(cell, layers.METAL1, x, y, 0.31)
 
 
-def frame(cell, sites, left=True, right=True, inner=(), closed=False, contact_pitch=T.TAP_CONTACT_PITCH):
+def frame(cell, sites, left=True, right=True, inner=(), closed=False, contact_pitch=template.TAP_CONTACT_PITCH):
     """Rails, tap bands and guard stripes over a span of sites."""
-    width = sites * T.SITE_WIDTH
-    top = T.ROW_HEIGHT
+    width = sites * template.SITE_WIDTH
+    top = template.ROW_HEIGHT
 
     # RAILS
-    box(cell, L.METAL1, 0, -T.RAIL_HALF, width, T.RAIL_HALF)
-    box(cell, L.METAL1, 0, top - T.RAIL_HALF, width, top + T.RAIL_HALF)
+    box(cell, layers.METAL1, 0, -template.RAIL_HALF, width, template.RAIL_HALF)
+    box(cell, layers.METAL1, 0, top - template.RAIL_HALF, width, top + template.RAIL_HALF)
 
     # TAP BANDS
-    box(cell, L.ACTIV, -T.STRIPE_HALF, -T.TAP_HALF, width + T.STRIPE_HALF, T.TAP_HALF)
-    box(cell, L.PSD, -T.STRIPE_PSD_HALF, -T.TAP_PSD_HALF, width + T.STRIPE_PSD_HALF, T.TAP_PSD_HALF)
-    box(cell, L.ACTIV, -T.STRIPE_HALF, top - T.TAP_HALF, width + T.STRIPE_HALF, top + T.TAP_HALF)
+    box(cell, layers.ACTIV, -template.STRIPE_HALF, -template.TAP_HALF, width + template.STRIPE_HALF, template.TAP_HALF)
+    box(cell, layers.PSD, -template.STRIPE_PSD_HALF, -template.TAP_PSD_HALF, width + template.STRIPE_PSD_HALF, template.TAP_PSD_HALF)
+    box(cell, layers.ACTIV, -template.STRIPE_HALF, top - template.TAP_HALF, width + template.STRIPE_HALF, top + template.TAP_HALF)
     if contact_pitch > 0:
         count = int(width / contact_pitch + 1e-9)
         for index in range(count):
             x = (index + 0.5) * contact_pitch
-            square(cell, L.CONT, x, 0, L.CNT_SIZE)
-            square(cell, L.CONT, x, top, L.CNT_SIZE)
+            square(cell, layers.CONT, x, 0, layers.CNT_SIZE)
+            square(cell, layers.CONT, x, top, layers.CNT_SIZE)
 
     # WELL
-    box(cell, L.NWELL, -T.NWELL_OVERHANG, T.NWELL_BOTTOM, width + T.NWELL_OVERHANG, T.NWELL_TOP)
+    box(cell, layers.NWELL, -template.NWELL_OVERHANG, template.NWELL_BOTTOM, width + template.NWELL_OVERHANG, template.NWELL_TOP)
 
     # GUARD STRIPES
     columns = list(inner)
@@ -184,22 +181,22 @@ def frame(cell, sites, left=True, right=True, inner=(), closed=False, contact_pi
     if right:
         columns.append(sites)
     for column in columns:
-        x = column * T.SITE_WIDTH
-        box(cell, L.ACTIV, x - T.STRIPE_HALF, 0, x + T.STRIPE_HALF, T.P_STRIPE_TOP)
-        box(cell, L.PSD, x - T.STRIPE_PSD_HALF, 0, x + T.STRIPE_PSD_HALF, T.P_STRIPE_TOP + L.PSD_ENCLOSE_PACTIV_PWELL)
-        box(cell, L.ACTIV, x - T.STRIPE_HALF, T.N_STRIPE_BOTTOM, x + T.STRIPE_HALF, top)
+        x = column * template.SITE_WIDTH
+        box(cell, layers.ACTIV, x - template.STRIPE_HALF, 0, x + template.STRIPE_HALF, template.P_STRIPE_TOP)
+        box(cell, layers.PSD, x - template.STRIPE_PSD_HALF, 0, x + template.STRIPE_PSD_HALF, template.P_STRIPE_TOP + layers.PSD_ENCLOSE_PACTIV_PWELL)
+        box(cell, layers.ACTIV, x - template.STRIPE_HALF, template.N_STRIPE_BOTTOM, x + template.STRIPE_HALF, top)
     # stripes closer than pSD.b share one pSD
     ordered = sorted(set(columns))
     for one, two in zip(ordered, ordered[1:]):
-        gap = (two - one) * T.SITE_WIDTH - 2 * T.STRIPE_PSD_HALF
-        if gap < L.PSD_SPACE - 1e-9:
-            box(cell, L.PSD, one * T.SITE_WIDTH, 0, two * T.SITE_WIDTH, T.P_STRIPE_TOP + L.PSD_ENCLOSE_PACTIV_PWELL)
+        gap = (two - one) * template.SITE_WIDTH - 2 * template.STRIPE_PSD_HALF
+        if gap < layers.PSD_SPACE - 1e-9:
+            box(cell, layers.PSD, one * template.SITE_WIDTH, 0, two * template.SITE_WIDTH, template.P_STRIPE_TOP + layers.PSD_ENCLOSE_PACTIV_PWELL)
     if closed:
         first, last = (min(columns), max(columns)) if columns else (0, sites)
-        x1, x2 = first * T.SITE_WIDTH - T.STRIPE_HALF, last * T.SITE_WIDTH + T.STRIPE_HALF
-        box(cell, L.ACTIV, x1, T.P_STRIPE_TOP - 2 * T.STRIPE_HALF, x2, T.P_STRIPE_TOP)
-        box(cell, L.PSD, x1 - 0.03, T.P_STRIPE_TOP - 2 * T.STRIPE_HALF - 0.03, x2 + 0.03,
-            T.P_STRIPE_TOP + L.PSD_ENCLOSE_PACTIV_PWELL)
-        box(cell, L.ACTIV, x1, T.N_STRIPE_BOTTOM, x2, T.N_STRIPE_BOTTOM + 2 * T.STRIPE_HALF)
+        x1, x2 = first * template.SITE_WIDTH - template.STRIPE_HALF, last * template.SITE_WIDTH + template.STRIPE_HALF
+        box(cell, layers.ACTIV, x1, template.P_STRIPE_TOP - 2 * template.STRIPE_HALF, x2, template.P_STRIPE_TOP)
+        box(cell, layers.PSD, x1 - 0.03, template.P_STRIPE_TOP - 2 * template.STRIPE_HALF - 0.03, x2 + 0.03,
+            template.P_STRIPE_TOP + layers.PSD_ENCLOSE_PACTIV_PWELL)
+        box(cell, layers.ACTIV, x1, template.N_STRIPE_BOTTOM, x2, template.N_STRIPE_BOTTOM + 2 * template.STRIPE_HALF)
 
-    box(cell, L.PR_BOUNDARY, 0, 0, width, top)
+    box(cell, layers.PR_BOUNDARY, 0, 0, width, top)
