@@ -46,6 +46,13 @@ class Assembly:
 
     # PLACEMENT
     def place(self, pcell, x, **parameters):
+        # KLayout only prints what produce_impl raises, so refused parameters are caught here first.
+        from exlatch.pcells import validate
+
+        try:
+            validate(pcell, parameters)
+        except ValueError as error:
+            raise LayoutError(f"{self.name}: {pcell} {error}") from None
         variant = self.layout.create_cell(pcell, LIBRARY_NAME, parameters)
         if variant is None:
             raise LayoutError(f"PCell {pcell} is not in the {LIBRARY_NAME} library")

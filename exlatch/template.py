@@ -14,6 +14,8 @@ TAP_CONTACT_PITCH = 0.48
 
 # DEVICE BANDS
 NMOS_BOTTOM = 0.50             # pSD.j from the tap's pSD at 0.18
+NMOS_TOP = 2.30                # widest NMOS 1.80 um
+PMOS_BOTTOM = 4.70             # widest PMOS 2.30 um
 PMOS_TOP = 7.00                # pSD.i below 7.30, pSD.d1 from the n+ tap at 7.41
 NWELL_BOTTOM = 3.78
 NWELL_TOP = ROW_HEIGHT + TAP_HALF + 0.24

@@ -21,3 +21,16 @@ def register():
     """Register the library once; KLayout keeps it by name."""
     existing = db.Library.library_by_name(LIBRARY_NAME)
     return existing if existing is not None else ExlatchLibrary()
+
+
+def validate(name, parameters):
+    """Raise ValueError for parameters that the PCell refuses, so a script hears of it before the cell is made."""
+    declaration = register().layout().pcell_declaration(name)
+    if declaration is None:
+        raise ValueError(f"PCell {name} is not in the {LIBRARY_NAME} library")
+    values = {item.name: item.default for item in declaration.get_parameters()}
+    unknown = sorted(set(parameters) - set(values))
+    if unknown:
+        raise ValueError(f"{name} has no parameter {', '.join(unknown)}")
+    values.update(parameters)
+    return declaration.check(values)

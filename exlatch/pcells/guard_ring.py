@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from exlatch import template
 from exlatch.pcells import draw
 
 
@@ -12,15 +13,17 @@ class GuardRingFrame(db.PCellDeclarationHelper):
         self.param("left", self.TypeBoolean, "Stripe at the left edge", default=True)
         self.param("right", self.TypeBoolean, "Stripe at the right edge", default=True)
         self.param("inner", self.TypeString, "Inner stripe columns (comma list)", default="")
-        self.param("closed", self.TypeBoolean, "Close the ring across the middle", default=False)
-        self.param("contact_pitch", self.TypeDouble, "Tap contact pitch (um, 0 for none)", default=0.48)
+        self.param("closed", self.TypeBoolean, "Close the ring across the middle (two stripes or more)", default=False)
+        self.param("contact_pitch", self.TypeDouble, "Tap contact pitch (um, 0.34 to the frame width)",
+                   default=template.TAP_CONTACT_PITCH)
 
     def display_text_impl(self):
         return f"GuardRingFrame({self.columns} sites)"
 
-    def coerce_parameters_impl(self):
-        self.columns = max(1, self.columns)
+    def check(self, values):
+        """The frame's stripes; raises ValueError before anything is drawn."""
+        return draw.plan_frame(values["columns"], values["left"], values["right"], draw.parse_columns(values["inner"]),
+                               values["closed"], values["contact_pitch"])
 
     def produce_impl(self):
-        inner = [int(item) for item in self.inner.replace(" ", "").split(",") if item]
-        draw.frame(self.cell, self.columns, self.left, self.right, inner, self.closed, self.contact_pitch)
+        draw.frame(self.cell, self.check(draw.parameter_values(self)))

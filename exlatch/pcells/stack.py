@@ -14,20 +14,18 @@ class Stack(db.PCellDeclarationHelper):
         self.param("l", self.TypeString, "Lengths (um, one or one per device)", default="0.13")
         self.param("pitch", self.TypeDouble, "Diffusion column pitch (um, 0 for the least)", default=0.0)
         self.param("pitches", self.TypeString, "Pitch of each gate (um, comma list, overrides pitch)", default="")
-        self.param("contacts", self.TypeString, "Contacted columns (1 or 0 each, empty for all)", default="")
-        self.param("gate_contact", self.TypeString, "Gate contact side", default="none",
-                   choices=[["none", "none"], ["channel", "channel"]])
+        self.param("contacts", self.TypeString, "Contacted columns (1 or 0 each, ends 1, empty for all)", default="")
 
     def display_text_impl(self):
         return f"Stack({self.kind} x{self.devices} w={self.w} l={self.l})"
 
-    def coerce_parameters_impl(self):
-        self.devices = max(1, self.devices)
+    def check(self, values):
+        """The row that the parameters describe; raises ValueError before anything is drawn."""
+        if values["devices"] < 1:
+            raise ValueError(f"a stack needs at least one device, not {values['devices']}")
+        lengths = draw.parse_lengths(values["l"], values["devices"])
+        pitches = draw.pitch_list(lengths, values["pitch"], draw.split(values["pitches"]))
+        return draw.plan_row(values["kind"], values["w"], lengths, pitches, draw.parse_contacts(values["contacts"]))
 
     def produce_impl(self):
-        lengths = draw.parse_lengths(self.l, self.devices)
-        flags = None
-        if self.contacts:
-            flags = [item == "1" for item in self.contacts.replace(",", "")]
-        pitches = draw.pitch_list(lengths, self.pitch, [item for item in self.pitches.split(",") if item.strip()])
-        draw.row(self.cell, self.kind, self.w, lengths, pitches, flags, self.gate_contact)
+        draw.row(self.cell, self.check(draw.parameter_values(self)))

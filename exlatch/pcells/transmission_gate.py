@@ -12,13 +12,16 @@ class TransmissionGate(db.PCellDeclarationHelper):
         self.param("w_p", self.TypeDouble, "PMOS width (um)", default=0.3)
         self.param("l", self.TypeDouble, "Length (um)", default=0.13)
         self.param("pitch", self.TypeDouble, "Diffusion column pitch (um, 0 for the least)", default=0.0)
-        self.param("gate_contact", self.TypeString, "Gate contact side", default="none",
-                   choices=[["none", "none"], ["channel", "channel"]])
 
     def display_text_impl(self):
         return f"TransmissionGate(wn={self.w_n} wp={self.w_p} l={self.l})"
 
+    def check(self, values):
+        """The NMOS and PMOS rows; raises ValueError before anything is drawn."""
+        lengths = [values["l"]]
+        pitches = draw.pitch_list(lengths, values["pitch"])
+        return [draw.plan_row("n", values["w_n"], lengths, pitches), draw.plan_row("p", values["w_p"], lengths, pitches)]
+
     def produce_impl(self):
-        pitches = draw.pitch_list([self.l], self.pitch)
-        draw.row(self.cell, "n", self.w_n, [self.l], pitches, gate_contact=self.gate_contact)
-        draw.row(self.cell, "p", self.w_p, [self.l], pitches, gate_contact=self.gate_contact)
+        for plan in self.check(draw.parameter_values(self)):
+            draw.row(self.cell, plan)
