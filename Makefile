@@ -2,13 +2,14 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
 ROW_CELLS := exl_tap_1 exl_fill_1 exl_fill_2 exl_fill_4 exl_fill_8 exl_dicelat_1
-CELLS := $(ROW_CELLS)
+BLOCK_CELLS := exl_pcells
+CELLS := $(ROW_CELLS) $(BLOCK_CELLS)
 DEVICE_CELLS := exl_dicelat_1
 LAYOUT_SOURCES := $(wildcard exlatch/*.py exlatch/pcells/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LEFS := $(CELLS:%=build/lef/%.lef) build/lef/exlatch_site.lef
+LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/exlatch_site.lef
 
 LEF_ARGS_exl_tap_1 := --class welltap
 LEF_ARGS_exl_fill_1 := --class spacer

@@ -20,7 +20,7 @@ class TransmissionGate(db.PCellDeclarationHelper):
         """The NMOS and PMOS rows; raises ValueError before anything is drawn."""
         lengths = [values["l"]]
         pitches = draw.pitch_list(lengths, values["pitch"])
-        return [draw.plan_row("n", values["w_n"], lengths, pitches), draw.plan_row("p", values["w_p"], lengths, pitches)]
+        return [draw.plan_row(kind, values[f"w_{kind}"], lengths, pitches) for kind in ("n", "p")]
 
     def produce_impl(self):
         for plan in self.check(draw.parameter_values(self)):
