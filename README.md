@@ -29,7 +29,7 @@ The tools come with the machine: KLayout (and its Python module), xschem with th
 | exl_tap_1 | well and substrate tap | VDD, VSS | 0.48 x 7.56 |
 | exl_fill_1, _2, _4, _8 | fill, with the tap bands of the template | VDD, VSS | 0.48 to 3.84 x 7.56 |
 
-The other cells of the release are listed in `signoff/pending` until they are built.
+The other cells of the release are listed in `signoff/pending` until they are built. `exl_pcells` is not a library cell. It is the PCell gallery described below, signed off as a block.
 
 ## Template
 
@@ -38,23 +38,42 @@ The site is `ExlSite`, 0.48 um by 7.56 um. `exlatch/template.py` holds the bands
 | y (um) | band |
 |---|---|
 | -0.22 to 0.22 | VSS rail on Metal1, p+ tap Activ from -0.15 to 0.15 |
-| 0.50 and up | NMOS Activ |
+| 0.50 to 2.30 | NMOS Activ |
 | 1.26 to 6.30 | channel tracks on Metal1, 0.42 um apart |
 | 3.78 | NWell edge |
-| 7.00 and down | PMOS Activ |
+| 4.70 to 7.00 | PMOS Activ |
 | 7.34 to 7.78 | VDD rail on Metal1, n+ tap Activ from 7.41 to 7.71 |
 
 Devices sit in rows of diffusion and gate columns at the least contacted pitch (0.51 um around a 0.13 um gate). Each diffusion column that must reach the channel climbs on Metal2, so inner Metal2 runs only vertically on diffusion columns. Gates climb on their own poly to a contact on their track and carry no Metal2. A pin is a bar on its net's track over two Metal2 routing tracks of the 0.48 um grid that stay 0.41 um clear of every inner Metal2, so a cell leaves room for that beside each input and output inverter. Guard bands frame every cell: the tap bands under both rails and half-width stripes of p+ (below the NWell edge) and n+ (above it) on both side edges, which abutted cells share.
 
 ## PCells
 
-The PCells are KLayout PCells in Python, registered as the library `Exlatch`: `Stack` (devices of one type sharing diffusion), `TransmissionGate` and `GuardRingFrame`. To place them in the KLayout editor, start it with the registering macro:
+The PCells are KLayout PCells in Python, registered as the library `Exlatch`. To place them in the KLayout editor, start it with the registering macro:
 
 ```
 klayout -e -rm exlatch/pcells/klayout_macro.py
 ```
 
 The library then appears in the library browser. Cell scripts in `cells/CELL/layout.py` place the PCells through `exlatch/assemble.py`, wire them and write a flat `build/gds/CELL.gds`.
+
+| PCell | draws | parameters |
+|---|---|---|
+| Stack | devices of one type sharing diffusion, with a Metal1 strap on each contacted column | kind, devices, w, l (one, or one per device), pitch or pitches, contacts |
+| TransmissionGate | an NMOS and a PMOS on the same two diffusion columns | w_n, w_p, l, pitch |
+| GuardRingFrame | rails, tap bands and guard stripes over a span of sites | columns, left, right, inner, closed, contact_pitch |
+
+The PCells draw no gate contacts. The assembler puts them on the channel tracks, where they take the track's Metal1.
+
+Every parameter set is checked before anything is drawn. `exlatch.pcells.validate` raises a `ValueError` for a refused set, and `Assembly.place` calls it before the cell is made. KLayout itself only prints an error raised while a PCell draws, so in the editor a refused cell stays empty. The limits are:
+
+- Widths, lengths and pitches are multiples of 0.01 um, so that centred shapes stay on the 5 nm grid.
+- A width takes at least one contact (0.30 um) and stays inside its device band above, at most 1.80 um for NMOS and 2.30 um for PMOS.
+- Every pitch is at least the least contacted pitch of its gate, also beside an uncontacted column, so that every gate can be contacted.
+- `contacts` gives a 1 or 0 for each diffusion column, and both end columns are contacted.
+- A frame's tap contact pitch runs from 0.34 um to the frame's width, so that both wells are tied.
+- A closed frame needs two stripes or more, because its bars reach the tap bands only through them.
+
+The gallery `cells/exl_pcells` places every PCell over these options, with a labelled net on every device terminal, and signoff's drc and lvs judge it as a block (`row = false`, no LEF). It holds 38 stacks and 4 transmission gates (114 devices) in 24 frames of 1, 4 and 12 sites, open and closed, at tap contact pitches of 0.34 um, 0.48 um and the frame's width. Its schematic lists the same devices, each terminal on a net of its own. A PMOS near the widest leaves no room for a gate contact between its Activ and a closed frame's n+ bar, so the widest devices sit in an open frame.
 
 ## Files
 
