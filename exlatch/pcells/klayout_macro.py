@@ -1,5 +1,3 @@
-# Registers the Exlatch PCell library in a running KLayout:
-#   klayout -e -rm exlatch/pcells/klayout_macro.py
 import os
 import sys
 
