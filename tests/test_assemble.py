@@ -86,11 +86,12 @@ def test_split_gate_pads_need_two_tracks():
 
 
 @pytest.mark.parametrize("kind, width, track, clean", [
-    ("n", 0.54, 3, True), ("n", 0.545, 3, False),
-    ("p", 0.48, 15, True), ("p", 0.485, 15, False),
+    ("n", 0.54, 3, True), ("n", 0.55, 3, False),
+    ("p", 0.48, 15, True), ("p", 0.49, 15, False),
 ])
 def test_gate_contact_keeps_off_activ(kind, width, track, clean):
-    # Cnt.e: the gate contact on a track is 0.14 um from the device's Activ at the clean widths
+    # Cnt.e: the gate contact on a track is 0.14 um from the device's Activ at the clean widths, 0.13 um
+    # one width step (0.01 um) past them
     cell = Assembly("gate", sites=6)
     cell.stack(0.97, **{kind: (width, ["VSS" if kind == "n" else "VDD", "A", "Y"])})
     if clean:
@@ -102,11 +103,11 @@ def test_gate_contact_keeps_off_activ(kind, width, track, clean):
 
 @pytest.mark.parametrize("kind, width, track, clean", [
     ("n", 0.35, 3, True), ("n", 0.36, 3, False),
-    ("p", 0.975, 14, True), ("p", 1.32, 13, False),
+    ("p", 0.97, 14, True), ("p", 1.32, 13, False),
 ])
 def test_track_keeps_metal1_space_from_straps(tmp_path, kind, width, track, clean):
     # The NMOS pair sits at 0.18 um and 0.175 um from track 3. Contact rows step the PMOS strap,
-    # so its nearest cases are 0.2125 um and 0.12 um from their tracks.
+    # so its nearest cases are 0.215 um and 0.12 um from their tracks.
     cell = Assembly("strap", sites=6)
     cell.stack(0.97, **{kind: (width, ["Y", "A", "VSS" if kind == "n" else "VDD"])})
     cell.route("Y", track, [0])
