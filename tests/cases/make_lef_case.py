@@ -1,5 +1,3 @@
-"""Draws the small cell that the LEF generator tests read."""
-
 import sys
 
 import klayout.db as db
