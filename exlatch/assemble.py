@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from exlatch import layers, template
-from exlatch.pcells import LIBRARY_NAME, draw, register
+from exlatch.pcells import LIBRARY_NAME, draw, register, validate
 
 RAILS = ("VSS", "VDD")
 VIA_HALF = layers.VIA1_SIZE / 2
@@ -43,17 +43,17 @@ class Assembly:
 
     # PLACEMENT
     def place(self, pcell, x, **parameters):
+        """Place a PCell variant and return the plan that its check gave."""
         # KLayout only prints what produce_impl raises, so refused parameters are caught here first.
-        from exlatch.pcells import validate
-
         try:
-            validate(pcell, parameters)
+            plan = validate(pcell, parameters)
         except ValueError as error:
             raise LayoutError(f"{self.name}: {pcell} {error}") from None
         variant = self.layout.create_cell(pcell, LIBRARY_NAME, parameters)
         if variant is None:
             raise LayoutError(f"PCell {pcell} is not in the {LIBRARY_NAME} library")
         self.top.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, 0)))
+        return plan
 
     def stack(self, x, n=None, p=None):
         """NMOS and PMOS rows on shared columns from x; n and p are (width, nets, lengths).
@@ -68,40 +68,32 @@ class Assembly:
         lengths = {kind: draw.parse_lengths(side[2] if len(side) > 2 else "0.13", count) for kind, side in sides.items()}
         pitches = [max(draw.min_pitch(values[index]) for values in lengths.values()) for index in range(count)]
         for kind, side in sides.items():
-            self.place("Stack", x, kind=kind, devices=count, w=side[0],
-                       l=",".join(str(value) for value in lengths[kind]),
-                       pitches=",".join(str(value) for value in pitches))
-            self._register(kind, x, side[0], side[1], lengths[kind], pitches)
-        return self._diffusion_columns(x, pitches)
+            plan = self.place("Stack", x, kind=kind, devices=count, w=side[0],
+                              l=",".join(str(value) for value in lengths[kind]),
+                              pitches=",".join(str(value) for value in pitches))
+            columns = self._register(plan, x, side[1])
+        return columns
 
     def gate(self, x, width_n, width_p, nets_n, nets_p, length=0.13):
         """A transmission gate: NMOS and PMOS on the same two diffusion columns."""
-        self.place("TransmissionGate", x, w_n=width_n, w_p=width_p, l=length)
-        pitches = draw.pitch_list([length])
-        self._register("n", x, width_n, nets_n, [length], pitches)
-        self._register("p", x, width_p, nets_p, [length], pitches)
-        return self._diffusion_columns(x, pitches)
-
-    @staticmethod
-    def _diffusion_columns(x, pitches):
-        columns = [round(x, 3)]
-        for pitch in pitches:
-            columns.append(round(columns[-1] + pitch, 3))
+        for plan, nets in zip(self.place("TransmissionGate", x, w_n=width_n, w_p=width_p, l=length), (nets_n, nets_p)):
+            columns = self._register(plan, x, nets)
         return columns
 
-    def _register(self, kind, x, width, nets, lengths, pitches):
+    def _register(self, plan, x, nets):
+        """Record the columns of a placed row; returns the x of every diffusion column."""
+        kind = plan.kind
         if self.order is not None:
             raise LayoutError(f"{self.name}: devices placed after routing started")
-        if len(nets) % 2 != 1 or len(nets) < 3:
-            raise LayoutError(f"{self.name}: a row needs diffusion, gate, diffusion nets, got {nets}")
-        bottom, top = draw.activ_band(kind, width)
-        rows = draw.contact_rows(bottom, top)
-        diffusion = self._diffusion_columns(x, pitches)
+        if len(nets) != 2 * len(plan.lengths) + 1:
+            raise LayoutError(f"{self.name}: a row of {len(plan.lengths)} gates needs diffusion, gate, diffusion "
+                              f"nets, got {nets}")
+        diffusion = [round(x + column, 3) for column in plan.columns]
         positions = []
         for index, column in enumerate(diffusion):
             positions.append(("diffusion", column, nets[2 * index], None))
-            if index < len(lengths):
-                positions.append(("gate", round(column + pitches[index] / 2, 3), nets[2 * index + 1], lengths[index]))
+            if index < len(plan.lengths):
+                positions.append(("gate", round(x + plan.centres[index], 3), nets[2 * index + 1], plan.lengths[index]))
         if diffusion[0] - EDGE_MARGIN < -1e-9 or diffusion[-1] + EDGE_MARGIN > self.width + 1e-9:
             raise LayoutError(f"{self.name}: devices from {diffusion[0]} to {diffusion[-1]} um are too near a side edge")
         for role, column, net, length in positions:
@@ -110,13 +102,14 @@ class Assembly:
                 raise LayoutError(f"{self.name}: {column} um is both a diffusion and a gate column")
             if kind in record and record[kind]["net"] != net:
                 raise LayoutError(f"{self.name}: {column} um {kind} side holds {record[kind]['net']} and {net}")
-            side = {"net": net, "activ": (bottom, top)}
+            side = {"net": net, "activ": (plan.bottom, plan.top)}
             if role == "diffusion":
-                side["strap"] = draw.strap_extent(kind, rows)
-                side["via"] = rows[-1] if kind == "n" else rows[0]
+                side["strap"] = draw.strap_extent(kind, plan.rows)
+                side["via"] = plan.rows[-1] if kind == "n" else plan.rows[0]
             else:
                 side["length"] = length
             record[kind] = side
+        return diffusion
 
     # COLUMNS
     def column(self, index):

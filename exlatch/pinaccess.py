@@ -7,10 +7,10 @@ import tomllib
 
 import klayout.db as db
 
-from exlatch import layers
+from exlatch import layers, spice, template
 
 TECH_LEF = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-TRACK_PITCH = 480              # Metal2, from the cell origin (nm)
+TRACK_PITCH = round(template.COLUMN * 1000)  # Metal2 tracks, nm from the cell origin
 GRID = 5                       # manufacturing grid (nm)
 METAL1_SPACE = round(layers.M1_SPACE * 1000)
 METAL2_SPACE = round(layers.M2_SPACE * 1000)
@@ -353,12 +353,10 @@ def row_cells(config):
 
 
 def subcircuit_ports(netlist):
-    if not os.path.isfile(netlist):
-        raise PinAccessError(f"netlist {netlist} not found")
-    with open(netlist, errors="replace") as stream:
-        text = re.sub(r"\n\+", " ", stream.read())
-    return {words[1]: words[2:] for words in (line.split() for line in text.splitlines())
-            if len(words) > 1 and words[0].lower() == ".subckt"}
+    try:
+        return {name: list(subckt.ports) for name, subckt in spice.read_subckts(netlist).items()}
+    except spice.NetlistError as error:
+        raise PinAccessError(str(error)) from None
 
 
 def judge(config, tech, netlist=None):
