@@ -17,7 +17,11 @@ LEF_ARGS_exl_fill_2 := --class spacer
 LEF_ARGS_exl_fill_4 := --class spacer
 LEF_ARGS_exl_fill_8 := --class spacer
 
-.PHONY: all gds netlists lef extract test signoff update-views clean
+LIBERTY_TYP := lib/exlatch_typ_1p20V_25C.lib
+VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
+VERILOG_SOURCES := exlatch/characterize/verilog.py exlatch/characterize/libparse.py
+
+.PHONY: all gds netlists lef verilog extract test signoff update-views clean
 
 all: gds netlists lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
 
@@ -48,6 +52,13 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym exlatch/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m exlatch.lef $< $* $@ $(LEF_ARGS_$*)
 
+# VERILOG MODELS
+# The typical corner's Liberty is the source of every model.
+verilog: $(VERILOG)
+
+build/verilog/%.v: $(LIBERTY_TYP) $(VERILOG_SOURCES)
+	$(PYTHON) -m exlatch.characterize.verilog $(LIBERTY_TYP) build/verilog $*
+
 # EXTRACTED NETLISTS
 extract: $(DEVICE_CELLS:%=build/extracted/%.spice)
 
@@ -60,8 +71,9 @@ build/flow/make_tracks.tcl: exlatch/template.py
 	$(PYTHON) -m exlatch.template --tracks > $@
 
 # COMMITTED VIEWS
-update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
+update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch $(VERILOG)
 	cp build/lef/*.lef lef/
+	mkdir -p verilog && cp $(VERILOG) verilog/
 	cp build/flow/make_tracks.tcl flow/make_tracks.tcl
 	cp build/schematic/exl_pcells.sch cells/exl_pcells/exl_pcells.sch
 
