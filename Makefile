@@ -17,13 +17,19 @@ LEF_ARGS_exl_fill_2 := --class spacer
 LEF_ARGS_exl_fill_4 := --class spacer
 LEF_ARGS_exl_fill_8 := --class spacer
 
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBERTY := $(CORNERS:%=build/lib/exlatch_%.lib)
+CHARACTERIZE_SOURCES := $(addprefix exlatch/characterize/,__main__.py bench.py latch.py liberty.py search.py \
+	stimulus.py waves.py) exlatch/ngspice.py exlatch/spice.py
+JOBS ?= 1
+
 LIBERTY_TYP := lib/exlatch_typ_1p20V_25C.lib
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 VERILOG_SOURCES := exlatch/characterize/verilog.py exlatch/characterize/libparse.py
 
-.PHONY: all gds netlists lef verilog extract test signoff update-views clean
+.PHONY: all gds netlists lef liberty verilog extract test signoff update-views update-models clean
 
-all: gds netlists lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
+all: gds netlists lef verilog build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -52,6 +58,14 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym exlatch/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m exlatch.lef $< $* $@ $(LEF_ARGS_$*)
 
+# LIBERTY
+# Each corner runs on JOBS workers, one ngspice thread each.
+liberty: $(LIBERTY)
+
+build/lib/exlatch_%.lib: $(DEVICE_CELLS:%=build/extracted/%.spice) $(ROW_CELLS:%=lef/%.lef) \
+		signoff/exlatch.toml signoff/exlatch.limits.toml $(CHARACTERIZE_SOURCES)
+	$(PYTHON) -m exlatch.characterize signoff/exlatch.toml $* $@ --jobs $(JOBS) --runs build/characterize/$*
+
 # VERILOG MODELS
 # The typical corner's Liberty is the source of every model.
 verilog: $(VERILOG)
@@ -71,11 +85,17 @@ build/flow/make_tracks.tcl: exlatch/template.py
 	$(PYTHON) -m exlatch.template --tracks > $@
 
 # COMMITTED VIEWS
-update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch $(VERILOG)
+update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
 	cp build/lef/*.lef lef/
-	mkdir -p verilog && cp $(VERILOG) verilog/
 	cp build/flow/make_tracks.tcl flow/make_tracks.tcl
 	cp build/schematic/exl_pcells.sch cells/exl_pcells/exl_pcells.sch
+
+# The Verilog models are written from the committed typical Liberty, so it is copied first.
+update-models: $(LIBERTY)
+	mkdir -p lib verilog
+	cp $(LIBERTY) lib/
+	$(MAKE) verilog
+	cp $(VERILOG) verilog/
 
 test: extract
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from exlatch import spice
 
 PDK = "ihp-sg13g2"
@@ -143,11 +145,8 @@ def measurements(text):
     return values
 
 
-def run(deck_text, root, measures, name="run", pdk=PDK, timeout=600):
-    """Run one deck in a fresh folder under root and return the named measures as floats."""
-    measures = [measure.lower() for measure in measures]
-    if not measures:
-        raise SimulationError("no measures requested")
+def simulate(deck_text, root, name="run", pdk=PDK, timeout=600):
+    """Run one deck in a fresh folder under root; return the folder and ngspice's output."""
     spiceinit = osdi_lines(pdk) + ["set num_threads=1"]
 
     Path(root).mkdir(parents=True, exist_ok=True)
@@ -174,8 +173,17 @@ def run(deck_text, root, measures, name="run", pdk=PDK, timeout=600):
         problems.insert(0, f"ngspice exited with {result.returncode}")
     if problems:
         raise SimulationError(f"ngspice failed in {folder}:\n" + "\n".join(problems[:20]))
+    return folder, result.stdout
 
-    found = measurements(result.stdout)
+
+def run(deck_text, root, measures, name="run", pdk=PDK, timeout=600):
+    """Run one deck in a fresh folder under root and return the named measures as floats."""
+    measures = [measure.lower() for measure in measures]
+    if not measures:
+        raise SimulationError("no measures requested")
+    folder, output = simulate(deck_text, root, name, pdk, timeout)
+
+    found = measurements(output)
     values = {}
     for measure in measures:
         if measure not in found:
@@ -185,3 +193,60 @@ def run(deck_text, root, measures, name="run", pdk=PDK, timeout=600):
         except ValueError:
             raise SimulationError(f"measure {measure} is not a number ({found[measure]}) in {folder}") from None
     return values
+
+
+# WAVEFORMS
+
+WAVES = "waves.txt"
+
+
+def write_waves(vectors, analysis="run"):
+    """A control block that runs the deck's analysis (or the one given) and writes the vectors on one scale."""
+    if not vectors:
+        raise SimulationError("no vectors requested")
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        analysis,
+        f"wrdata {WAVES} " + " ".join(vectors),
+        ".endc",
+    ])
+
+
+def read_waves(path, vectors, points=2):
+    """Columns of a wrdata file by vector name (lower case), time under 'time'."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"waveform file not found: {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < points + 1:
+        raise SimulationError(f"waveform file {path} holds fewer than {points} points")
+    names = [name.lower() for name in lines[0].split()]
+    wanted = ["time"] + [vector.lower() for vector in vectors]
+    if points == 1:
+        names[0] = "time"             # an operating point's scale is its first vector
+    if names != wanted:
+        raise SimulationError(f"waveform file {path} has columns {names[:6]}..., not the {len(wanted)} requested")
+    try:
+        table = numpy.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"unreadable point in {path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise SimulationError(f"waveform file {path} has rows of unequal length")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def run_waves(deck_text, root, vectors, name="run", pdk=PDK, timeout=600):
+    folder, _ = simulate(deck_text, root, name, pdk, timeout)
+    return read_waves(folder / WAVES, vectors)
+
+
+def run_point(deck_text, root, vectors, name="run", pdk=PDK, timeout=600):
+    """Operating point of a deck whose last lines are write_waves(vectors, "op"); one float per vector."""
+    folder, _ = simulate(deck_text, root, name, pdk, timeout)
+    table = read_waves(folder / WAVES, vectors, points=1)
+    if len(table["time"]) != 1:
+        raise SimulationError(f"{folder / WAVES} holds more than one operating point")
+    return {vector: float(values[0]) for vector, values in table.items() if vector != "time"}

@@ -1,0 +1,326 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from exlatch import ngspice
+from exlatch.characterize import __main__ as characterize
+from exlatch.characterize import latch, libparse, search, stimulus, waves
+from exlatch.characterize.bench import CharacterizationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+CELL = "exl_dicelat_1"
+CORNER = "typ_1p20V_25C"
+EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+LIBERTY = ROOT / "lib" / f"exlatch_{CORNER}.lib"
+DICE = latch.LATCHES[CELL]
+VDD = 1.2
+PS = 1e-12
+
+
+# WAVEFORMS
+
+def test_crossing_in_each_sense():
+    time = [0, 1, 2, 3, 4]
+    values = [0, 1, 0, 1, 0]
+    assert waves.crossing(time, values, 0.5, True) == 0.5
+    assert waves.crossing(time, values, 0.5, False) == 1.5
+    assert waves.crossing(time, values, 0.5, True, start=1) == 2.5
+    assert waves.crossing(time, values, 0.5, False, start=3.6) is None
+    slow = [0, 0.4, 0.45, 1]
+    assert waves.crossing([0, 1, 2, 3], slow, 0.5, True) == pytest.approx(2 + 0.05 / 0.55)
+    assert waves.crossing([0, 1, 2, 3], slow[::-1], 0.5, False) == pytest.approx(0 + 0.5 / 0.55)
+    assert waves.crossing([0, 1, 2, 3], [1, 0.3, 0.45, 0.4], 0.5, False, start=1.5) is None
+    assert waves.crossing([0, 1, 2, 3], [0, 0.7, 0.55, 0.6], 0.5, True, start=1.5) is None
+
+
+def test_integral_of_a_ramp():
+    time = numpy.linspace(0, 2, 11)
+    assert waves.integral(time, time, 0.5, 1.5) == pytest.approx(1.0, rel=1e-12)
+    with pytest.raises(waves.WaveError):
+        waves.integral(time, time, 0.5, 2.5)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(waves.WaveError):
+        waves.crossing([0, 2, 1], [0, 1, 0], 0.5, True)
+    with pytest.raises(waves.WaveError):
+        waves.value_at([0, 1], [0, 1, 2], 0.5)
+
+
+# STIMULUS
+
+@pytest.mark.parametrize("slew", [10 * PS, 320 * PS])
+def test_ramp_takes_its_slew_from_20_to_80_percent(slew):
+    points = stimulus.edges(VDD, False, [1e-9], slew)
+    time, values = zip(*points, (3e-9, VDD))
+    rising = waves.transition(time, values, 0.2 * VDD, 0.8 * VDD, True)
+    assert rising == pytest.approx(slew, rel=1e-9, abs=0)
+    assert waves.crossing(time, values, VDD / 2, True) == pytest.approx(1e-9, rel=1e-9, abs=0)
+
+
+def test_edges_that_overlap_fail():
+    ramp = stimulus.ramp_time(100 * PS)
+    stimulus.edges(VDD, False, [1e-9, 1e-9 + ramp + PS], 100 * PS)
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.edges(VDD, False, [1e-9, 1e-9 + ramp - PS], 100 * PS)
+
+
+def test_narrow_pulse_is_the_lower_of_its_ramps():
+    ramp = stimulus.ramp_time(100 * PS)
+    points = stimulus.pulse(VDD, 1e-9, ramp / 2, 100 * PS)
+    assert max(value for _, value in points) == pytest.approx(0.75 * VDD)
+    time, values = zip(*points, (3e-9, 0.0))
+    up = waves.crossing(time, values, VDD / 2, True)
+    down = waves.crossing(time, values, VDD / 2, False)
+    assert down - up == pytest.approx(ramp / 2, rel=1e-9, abs=0)
+
+
+# SEARCH
+
+def threshold_evaluator(thresholds, calls=None):
+    def evaluate(trials):
+        if calls is not None:
+            calls.append(len(trials))
+        return [value >= thresholds[key] for key, value in trials]
+    return evaluate
+
+
+@pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])
+def test_search_takes_the_least_passing_value_of_each_key(order):
+    thresholds = {"early": 37.3 * PS, "late": 113.9 * PS}
+    calls = []
+    found = search.least_passing(order, -500 * PS, 500 * PS, threshold_evaluator(thresholds, calls), PS)
+    for key, threshold in thresholds.items():
+        assert threshold <= found[key] < threshold + PS
+    assert calls[0] == 4                     # both bracket ends of both keys in one run
+    assert all(count == 2 for count in calls[1:])
+
+
+def test_search_refuses_a_bracket_that_passes_low_or_fails_high():
+    with pytest.raises(search.SearchError, match="low end"):
+        search.least_passing(["a"], 0, 100 * PS, threshold_evaluator({"a": -PS}), PS)
+    with pytest.raises(search.SearchError, match="high end"):
+        search.least_passing(["a"], 0, 100 * PS, threshold_evaluator({"a": 101 * PS}), PS)
+
+
+def test_search_stops_within_its_resolution():
+    found = search.least_passing(["a"], 0, 1000 * PS, threshold_evaluator({"a": 500.4 * PS}), PS)
+    assert 500.4 * PS <= found["a"] < 501.4 * PS
+    assert search.steps_needed(0, 1000 * PS, PS) == 10
+
+
+# SETUP JUDGE AND THE BYPASS WINDOW
+
+def synthetic_wave(arrive, q_at, nodes_right):
+    """Q rises 30 ps after q_at; the storage nets sit at Q's rails, or at the old value's if not nodes_right."""
+    time = numpy.array([0.0, q_at - 15 * PS, q_at + 15 * PS, 5e-9])
+    q = numpy.array([0.0, 0.0, VDD, VDD])
+    wave = {"time": time, "q": q}
+    for net, follows in DICE.storage.items():
+        high = follows if nodes_right else not follows
+        wave[f"node:{net}"] = numpy.full(4, VDD if high else 0.0)
+    return wave
+
+
+def test_setup_judge_needs_the_storage_nets():
+    assert latch.setup_passes(_bench(), DICE, synthetic_wave(1e-9, 1.2e-9, True), True, 1e-9, 250 * PS, 3e-9)
+    assert not latch.setup_passes(_bench(), DICE, synthetic_wave(1e-9, 1.2e-9, False), True, 1e-9, 250 * PS, 3e-9)
+
+
+def test_setup_judge_limits_the_delay_to_110_percent():
+    bench = _bench()
+    delay = 200 * PS
+    assert latch.setup_passes(bench, DICE, synthetic_wave(1e-9, 1e-9 + 219 * PS, True), True, 1e-9, delay, 3e-9)
+    assert not latch.setup_passes(bench, DICE, synthetic_wave(1e-9, 1e-9 + 221 * PS, True), True, 1e-9, delay, 3e-9)
+
+
+def test_setup_search_rejects_a_d_edge_inside_the_bypass_window():
+    # Q shows the new value for every setup from 20 ps up, but the storage nets keep it only from 90 ps.
+    bench, close, judge_at = _bench(), 2e-9, 3e-9
+
+    def evaluate(trials):
+        results = []
+        for _, value in trials:
+            arrive = close - value
+            wave = synthetic_wave(arrive, arrive + 150 * PS, value >= 90 * PS)
+            passed = value >= 20 * PS and latch.setup_passes(bench, DICE, wave, True, arrive, 200 * PS, judge_at)
+            results.append(passed)
+        return results
+
+    found = search.least_passing(["point"], -500 * PS, 1000 * PS, evaluate, PS)
+    assert 90 * PS <= found["point"] < 91 * PS
+
+
+def _bench():
+    return SimpleNamespace(vdd=VDD)
+
+
+# INPUTS THAT MUST FAIL
+
+def config(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text(f'[library]\ncells = ["{CELL}"]\n')
+    return path
+
+
+def test_missing_extracted_netlist_fails(tmp_path, capsys):
+    code = characterize.main([str(config(tmp_path)), CORNER, str(tmp_path / "out.lib"),
+                              "--extracted", str(tmp_path / "none.spice")])
+    assert code == 1
+    assert "netlist not found" in capsys.readouterr().err
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_garbled_extracted_netlist_fails(tmp_path, capsys):
+    code = characterize.main([str(config(tmp_path)), CORNER, str(tmp_path / "out.lib"),
+                              "--extracted", str(CASES / "garbled.spice")])
+    assert code == 1
+    assert capsys.readouterr().err.startswith("characterize:")
+
+
+def test_netlist_without_a_storage_net_fails(tmp_path):
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing: run make extract first")
+    text = EXTRACTED.read_text().replace(" n3 ", " m3 ")
+    path = tmp_path / "renamed.spice"
+    path.write_text(text)
+    with pytest.raises(CharacterizationError, match="no net n3"):
+        latch.bench(DICE, path, CORNER, tmp_path)
+
+
+def test_wrong_kit_fails(tmp_path, capsys):
+    code = characterize.main([str(config(tmp_path)), CORNER, str(tmp_path / "out.lib"), "--pdk", "nokit"])
+    assert code == 1
+    assert "kit nokit not found" in capsys.readouterr().err
+
+
+def test_bench_on_a_wrong_kit_fails(tmp_path):
+    with pytest.raises(CharacterizationError, match="kit nokit not found"):
+        latch.bench(DICE, CASES / "dicelat_ports.spice", CORNER, tmp_path, pdk="nokit")
+
+
+def test_cell_without_a_characterisation_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(latch, "LATCHES", {})
+    code = characterize.main([str(config(tmp_path)), CORNER, str(tmp_path / "out.lib")])
+    assert code == 1
+    assert "has no characterisation" in capsys.readouterr().err
+
+
+# SECOND SIMULATION OF ONE TABLE POINT
+
+def committed_table(pin, related, group):
+    library = libparse.read(LIBERTY)
+    cell = next(item for item in library.children("cell") if item.args == [CELL])
+    output = next(item for item in cell.children("pin") if item.args == [pin])
+    timing = next(item for item in output.children("timing") if item.attributes["related_pin"] == related)
+    table = timing.children(group)[0]
+    rows = table.complex_values("values")[0]
+    return numpy.array([[float(value) for value in row.split(",")] for row in rows])
+
+
+def test_table_point_matches_a_direct_run(tmp_path):
+    """D to Q at 0.1 ns and 5.5 fF against one instance run with a 1 ps step and ngspice's own measures."""
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing: run make extract first")
+    slew, load = 0.1e-9, 5.5e-15
+    ramp = slew / 0.6
+    body = "\n".join([
+        f".include {EXTRACTED}",
+        f"Vvdd VDD 0 {VDD}",
+        "Vvss VSS 0 0",
+        f"Vgate GATE 0 {VDD}",
+        f"Vd D 0 PWL(0 0 {1e-9 - ramp / 2:.6e} 0 {1e-9 + ramp / 2:.6e} {VDD} "
+        f"{4e-9 - ramp / 2:.6e} {VDD} {4e-9 + ramp / 2:.6e} 0)",
+        ngspice.instance(EXTRACTED, CELL),
+        f"Cq Q 0 {load}",
+        ".tran 1p 7n 0 1p",
+        f".meas tran rise TRIG v(D) VAL={VDD / 2} RISE=1 TARG v(Q) VAL={VDD / 2} RISE=1",
+        f".meas tran fall TRIG v(D) VAL={VDD / 2} FALL=1 TARG v(Q) VAL={VDD / 2} FALL=1",
+        f".meas tran rise_slew TRIG v(Q) VAL={0.2 * VDD} RISE=1 TARG v(Q) VAL={0.8 * VDD} RISE=1",
+    ])
+    direct = ngspice.run(ngspice.deck("direct D to Q", CORNER, body), tmp_path, ["rise", "fall", "rise_slew"])
+    i, j = latch.SLEWS.index(slew), latch.LOADS.index(load)
+    table = {name: committed_table("Q", "D", group)[i, j] * 1e-9 for name, group in
+             (("rise", "cell_rise"), ("fall", "cell_fall"), ("rise_slew", "rise_transition"))}
+    print({name: f"{table[name] / PS:.2f} ps vs {direct[name] / PS:.2f} ps" for name in table})
+    for name in table:
+        assert table[name] == pytest.approx(direct[name], rel=0.01, abs=0)
+
+
+# LIBERTY WRITER
+
+def synthetic_results():
+    """Results whose every figure tells where it came from, so a swapped index, edge or state shows."""
+    n = len(latch.SLEWS)
+    grid = numpy.add.outer(numpy.arange(n) * 10.0, numpy.arange(n) * 1.0)
+    tables = lambda base: {name: (grid + base + offset) * 1e-12 for offset, name in enumerate(
+        ("rise_delay", "rise_transition", "rise_energy", "fall_delay", "fall_transition", "fall_energy"))}
+    events = ("enable_fall", "data_away", "data_back", "enable_rise")
+    rising = lambda stored, event: {"enable_rise": True, "enable_fall": False,
+                                    "data_away": not stored, "data_back": stored}[event]
+    passive = {(i, stored, event): ((1000 * (i + 1) + 100 * stored + position) * 1e-18,
+                                    (1 if rising(stored, event) else -1)
+                                    * (4e-15 if event.startswith("data") else 3e-15)
+                                    * (1.0 if rising(stored, event) else 0.9) * VDD)
+               for i in range(n) for stored in (False, True) for position, event in enumerate(events)}
+    leakage = {state: (100 + position) * 1e-12 for position, state in enumerate(latch.LEAKAGE_STATES)}
+    constraint = lambda base: {(i, j, rising): (base + 10 * i + j + 0.5 * rising) * 1e-12
+                               for i in range(n) for j in range(n) for rising in (True, False)}
+    width = {(i, written): (300 + 10 * i + written) * 1e-12 for i in range(n) for written in (True, False)}
+    from exlatch.characterize import liberty
+    return liberty.LatchResults(CELL, 90.72, VDD, DICE, tables(1000), tables(2000), passive, leakage,
+                                constraint(-500), constraint(500), width)
+
+
+def written_cell():
+    from exlatch.characterize import liberty
+    condition = ngspice.corner(CORNER)
+    text = liberty.library("exlatch_case", condition, [synthetic_results()])
+    library = libparse.parse(text)
+    return next(item for item in library.children("cell") if item.args == [CELL])
+
+
+def group_values(group):
+    return numpy.array([[float(value) for value in row.split(",")] for row in group.complex_values("values")[0]])
+
+
+def pin(cell, name):
+    return next(item for item in cell.children("pin") if item.args == [name])
+
+
+def test_liberty_delay_tables_keep_slew_rows_and_edges():
+    output = pin(written_cell(), "Q")
+    by_related = {timing.attributes["related_pin"]: timing for timing in output.children("timing")}
+    for related, base in (("D", 1000), ("GATE", 2000)):
+        for group, offset in (("cell_rise", 0), ("rise_transition", 1), ("cell_fall", 3), ("fall_transition", 4)):
+            values = group_values(by_related[related].children(group)[0]) * 1e3        # ns to ps
+            assert values[2, 3] == pytest.approx(base + offset + 23)
+    power = {item.attributes["related_pin"]: item for item in output.children("internal_power")}
+    assert group_values(power["D"].children("rise_power")[0])[4, 0] == pytest.approx(1042)     # pJ
+
+
+def test_liberty_constraints_keep_d_slew_rows_and_d_edges():
+    data = pin(written_cell(), "D")
+    by_type = {timing.attributes["timing_type"]: timing for timing in data.children("timing")}
+    setup_rise = group_values(by_type["setup_falling"].children("rise_constraint")[0]) * 1e3
+    hold_fall = group_values(by_type["hold_falling"].children("fall_constraint")[0]) * 1e3
+    assert setup_rise[3, 1] == pytest.approx(500 + 31 + 0.5)
+    assert hold_fall[1, 3] == pytest.approx(-500 + 13)
+
+
+def test_liberty_passive_energy_follows_the_stored_value():
+    data = pin(written_cell(), "D")
+    by_when = {item.attributes["when"]: item for item in data.children("internal_power")}
+    # with Q = 1 the first D edge (data_away, position 1) falls; with Q = 0 it rises
+    assert group_values(by_when["!GATE&Q"].children("fall_power")[0])[0, 2] == pytest.approx(3.101e-3)
+    assert group_values(by_when["!GATE&!Q"].children("rise_power")[0])[0, 2] == pytest.approx(3.001e-3)
+
+
+def test_liberty_pin_capacitance_is_charge_over_swing():
+    cell = written_cell()
+    assert float(pin(cell, "D").attributes["rise_capacitance"]) == pytest.approx(0.004)
+    assert float(pin(cell, "D").attributes["fall_capacitance"]) == pytest.approx(0.0036)
+    assert float(pin(cell, "GATE").attributes["capacitance"]) == pytest.approx(0.00285)
