@@ -31,7 +31,7 @@ The first landing holds the template, the Stack, TransmissionGate and GuardRingF
      - A GATE fall inside the bypass window shows the new Q, then the hold stage restores the old value.
      - high
      - A point also needs every storage node within 10 % of its rail 1 ns after the closing edge, with D moved again after the hold time.
-     - Step 4, characterisation unit case inside the bypass window, and signoff ``arcs``. Not built yet.
+     - For exl_dicelat_1: ``tests/test_characterize.py`` (a setup search with Q right from 20 ps and the DICE nodes right only from 90 ps returns 90 ps) and signoff ``arcs`` on its Liberty. The QNU latch's characterisation is step 4 for that cell and not built yet.
    * - 3
      - One clock pair writes the whole DICE
      - In the hold phase with D opposite, 100 fC on the pair's output opens all four transmission gates and the DICE takes D.

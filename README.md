@@ -9,7 +9,7 @@ bash scripts/setup.sh && make all
 make test
 ```
 
-The first command installs `make` and the Python packages (`requirements.txt`), checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. `.ci/run` does both, then runs the sign-off and prints the pending list and the time of each step.
+The first command installs `make` and the Python packages (`requirements.txt`), checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract and the Verilog models into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. `.ci/run` does both, characterises both corners (`make liberty`, below), then runs the sign-off and prints the pending list and the time of each step.
 
 Sign-off is the `signoff` command of the machine, which the project needs and does not contain:
 
@@ -85,13 +85,51 @@ The `pin_access` bench (`exlatch/pinaccess.py`) reads the committed LEF of every
 python3 -m exlatch.pinaccess signoff/exlatch.toml
 ```
 
+## Characterisation
+
+`exlatch/characterize/` characterises every cell of the library in ngspice on the netlist that `signoff extract` writes, so the tables and signoff's `arcs` check simulate the same parasitics. It follows the kit's Liberty conventions: delays from 50 % to 50 %, slews from 20 % to 80 %, a straight input ramp, times in ns, capacitances in pF, energies in pJ and leakage in pW. Tables have 5 input slews (0.01 to 1 ns) by 5 loads (0.5 to 60 fF), and constraint tables 5 D slews by 5 GATE slews. Each ngspice run holds 10 instances of the cell with their own sources and supply, one thread each, and the runs of a step are spread over `JOBS` workers. The grouping into runs does not depend on `JOBS`, so the tables do not either.
+
+```
+make liberty JOBS=4          # build/lib/exlatch_CORNER.lib for both corners
+make update-models           # copies them to lib/ and writes verilog/ from the typical one
+```
+
+| figure | how it is measured |
+|---|---|
+| delay, slew, internal energy | D to Q with GATE high, and GATE rising to Q with D set while GATE was low. Energy is drawn from the cell's own supply, less leakage and, on a rising Q, the load's CV² |
+| setup, hold | bisection to 1 ps of D against the falling GATE, at a load of 5.5 fF |
+| minimum pulse width | bisection of a GATE high pulse that writes D, the larger of writing 0 and 1 |
+| pin capacitance | charge from the pin's source over the swing, at 0.1 ns |
+| input energy | D moving while GATE is low, and GATE moving with D equal to Q, each state in its own `when` group |
+| leakage | supply power at the operating point of each of the six states, the state held by node sets on Q and n0 to n3 |
+
+A setup point passes only if Q reaches the new value within 110 % of the unconstrained D to Q delay, and Q and all four DICE nodes are within 10 % of their rails 1 ns after the closing edge. D moves back 50 ps after the later of the closing edge and the hold time of that edge, so a point cannot pass on D still being right after the latch closed. A hold point passes if Q never crosses VDD/2 and the same nodes are right 1 ns after the closing edge. The storage nets of each latch are listed in `exlatch/characterize/latch.py`.
+
+The Verilog models (`verilog/CELL.v`) are written by `exlatch/characterize/verilog.py` from the committed typical Liberty. Each `specify` figure is the table entry nearest to a 0.1 ns slew and a 5 fF load. The tap and fill cells are listed with area, `dont_use` and `dont_touch`, as the kit lists its fill cells, and their models are empty modules.
+
+exl_dicelat_1 at a 0.1 ns input slew and a 5.5 fF load, from the committed Liberty files (`make liberty` at commit 614c6ec):
+
+| figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| D to Q, Q rising / falling (ps) | 268 / 412 | 419 / 606 |
+| GATE to Q, Q rising / falling (ps) | 300 / 309 | 470 / 478 |
+| setup, D rising / falling (ps) | 201 / 304 | 321 / 456 |
+| hold, D rising / falling (ps) | -67 / -228 | -111 / -329 |
+| GATE minimum pulse width (ps) | 159 | 226 |
+| D / GATE capacitance (fF) | 3.68 / 3.26 | 3.56 / 3.18 |
+| mean leakage (pW) | 419 | 2283 |
+
+That run took 9.0 CPU-minutes for the typical corner and 8.5 for the slow one.
+
 ## Files
 
 | folder | holds |
 |---|---|
 | `exlatch/` | template, layers, PCells, assembler, LEF generator, pin access bench, netlister, ngspice helpers |
 | `cells/CELL/` | xschem schematic and symbol (the source of the netlist and of the LEF pin directions) and the layout script |
+| `exlatch/characterize/` | characteriser, Liberty writer, Liberty reader and Verilog generator |
 | `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
+| `lib/`, `verilog/` | committed Liberty files of both corners and the Verilog models, rebuilt and compared by `signoff` |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `doc/` | design review table |
 | `tests/` | pytest tests and `cases/`, the inputs we write (no input is taken from elsewhere yet, so there is no `fixtures/`) |
