@@ -5,6 +5,7 @@ ROW_CELLS := exl_tap_1 exl_fill_1 exl_fill_2 exl_fill_4 exl_fill_8 exl_dicelat_1
 BLOCK_CELLS := exl_pcells
 CELLS := $(ROW_CELLS) $(BLOCK_CELLS)
 DEVICE_CELLS := exl_dicelat_1
+KIT_CELLS := sg13g2_dlhq_1 sg13g2_inv_1
 LAYOUT_SOURCES := $(wildcard exlatch/*.py exlatch/pcells/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -49,9 +50,13 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.sym exlatch/lef.py
 	$(PYTHON) -m exlatch.lef $< $* $@ $(LEF_ARGS_$*)
 
 # EXTRACTED NETLISTS
-extract: $(DEVICE_CELLS:%=build/extracted/%.spice)
+extract: $(DEVICE_CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/exlatch.toml
+	signoff extract signoff/exlatch.toml $*
+
+# The kit's cells are extracted from the kit's own layouts.
+$(KIT_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: signoff/exlatch.toml
 	signoff extract signoff/exlatch.toml $*
 
 # BLOCK TRACKS

@@ -85,11 +85,30 @@ The `pin_access` bench (`exlatch/pinaccess.py`) reads the committed LEF of every
 python3 -m exlatch.pinaccess signoff/exlatch.toml
 ```
 
+## Comparison with the kit latch
+
+The `compare_kit` bench (`exlatch/characterize/compare_kit.py`) places exl_dicelat_1 beside the kit's nearest latch, sg13g2_dlhq_1, in one ngspice run at each corner. Both latches are taken from their extracted netlists. `make extract` extracts the kit's sg13g2_dlhq_1 and sg13g2_inv_1 from the kit's layouts into `build/extracted/`. D and GATE of every latch instance are driven by their own sg13g2_inv_1, whose input is a straight ramp of 50 ps from 20 % to 80 %, so that the pin loads of each latch count. Each latch instance has its own supply, apart from the drivers' supply, and Q is loaded by 5 fF.
+
+| figure | measured |
+|---|---|
+| `_d_to_q_rise_ps`, `_d_to_q_fall_ps` | GATE high, from 50 % of the D driver's input to 50 % of Q, for each edge of Q |
+| `_clock_energy_fJ` | energy from the latch's supply over one fall and one rise of GATE with D steady, less the leakage over the same span, as the mean of D = 0 and D = 1 |
+| `_d_charge_rise_fC`, `_d_charge_fall_fC` | charge through the D pin on each edge of D, GATE high |
+| `_area_um2` | SIZE of the cell's LEF macro (the kit's from the kit's stdcell LEF) |
+
+The figures of exl_dicelat_1 are printed with the prefix `dicel`, those of sg13g2_dlhq_1 with `kit`. Our ratios are printed as `dicel_area_ratio`, `dicel_d_to_q_ratio` (slower edge over slower edge), `dicel_clock_energy_ratio` and `dicel_d_charge_ratio` (larger edge over larger edge). The GATE energy is taken on the second of two cycles, because the operating point leaves some inner nodes of sg13g2_dlhq_1 off their settled levels.
+
+The stretch rows `kit_area_ratio`, `kit_delay_ratio`, `kit_energy_ratio` and `kit_qcrit_ratio` judge exl_qnulat_1. The bench prints none of their figures until that cell is built, and those rows are pending. To run the bench outside signoff at a corner of the limits file:
+
+```
+python3 -m exlatch.characterize.compare_kit --netlist build/extracted/exl_dicelat_1.spice --corner slow_1p08V_125C
+```
+
 ## Files
 
 | folder | holds |
 |---|---|
-| `exlatch/` | template, layers, PCells, assembler, LEF generator, pin access bench, netlister, ngspice helpers |
+| `exlatch/` | template, layers, PCells, assembler, LEF generator, pin access bench, netlister, ngspice helpers, and in `characterize/` the kit comparison bench |
 | `cells/CELL/` | xschem schematic and symbol (the source of the netlist and of the LEF pin directions) and the layout script |
 | `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
 | `signoff/` | configuration, the locked limits and the pending list |
