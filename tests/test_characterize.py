@@ -6,7 +6,7 @@ import pytest
 
 from exlatch import ngspice
 from exlatch.characterize import __main__ as characterize
-from exlatch.characterize import latch, libparse, search, stimulus, waves
+from exlatch.characterize import abstract, latch, libparse, search, stimulus, waves
 from exlatch.characterize.bench import CharacterizationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -324,3 +324,16 @@ def test_liberty_pin_capacitance_is_charge_over_swing():
     assert float(pin(cell, "D").attributes["rise_capacitance"]) == pytest.approx(0.004)
     assert float(pin(cell, "D").attributes["fall_capacitance"]) == pytest.approx(0.0036)
     assert float(pin(cell, "GATE").attributes["capacitance"]) == pytest.approx(0.00285)
+
+
+# LEF ABSTRACT
+
+def test_lef_class_and_size_of_a_fill_cell():
+    assert abstract.macro(ROOT / "lef" / "exl_fill_2.lef", "exl_fill_2") == (0.96, 7.56, ("CORE", "SPACER"))
+
+
+def test_lef_without_class_fails(tmp_path):
+    path = tmp_path / "noclass.lef"
+    path.write_text("MACRO cut\n  SIZE 0.48 BY 7.56 ;\nEND cut\n")
+    with pytest.raises(abstract.LefError, match="no CLASS"):
+        abstract.macro(path, "cut")

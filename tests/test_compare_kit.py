@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from exlatch import ngspice, spice
-from exlatch.characterize import compare_kit
+from exlatch.characterize import abstract, compare_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -126,14 +126,14 @@ def test_instance_follows_the_netlist():
 
 def test_area_of_our_latch():
     path = ROOT / "lef" / f"{compare_kit.CELL}.lef"
-    assert compare_kit.lef_size(path, compare_kit.CELL) == (12.00, 7.56)
-    assert compare_kit.area(path, compare_kit.CELL) == pytest.approx(12.00 * 7.56, rel=1e-12)
+    assert abstract.lef_size(path, compare_kit.CELL) == (12.00, 7.56)
+    assert abstract.area(path, compare_kit.CELL) == pytest.approx(12.00 * 7.56, rel=1e-12)
 
 
 def test_area_of_the_kit_latch():
     path = ngspice.kit_root() / compare_kit.KIT_LEF
-    assert compare_kit.lef_size(path, "sg13g2_dlhq_1") == (8.16, 3.78)
-    assert compare_kit.area(path, "sg13g2_dlhq_1") == pytest.approx(30.8448, rel=1e-12)
+    assert abstract.lef_size(path, "sg13g2_dlhq_1") == (8.16, 3.78)
+    assert abstract.area(path, "sg13g2_dlhq_1") == pytest.approx(30.8448, rel=1e-12)
 
 
 @pytest.mark.parametrize("macro, message", [
@@ -144,12 +144,12 @@ def test_area_of_the_kit_latch():
     ("size_absent", "no SIZE of MACRO size_absent"),
 ])
 def test_bad_size_fails(macro, message):
-    with pytest.raises(compare_kit.CompareError, match=message):
-        compare_kit.lef_size(CASES / "size_case.lef", macro)
+    with pytest.raises(abstract.LefError, match=message):
+        abstract.lef_size(CASES / "size_case.lef", macro)
 
 
 def test_size_case_reads():
-    assert compare_kit.lef_size(CASES / "size_case.lef", "size_good") == (1.92, 7.56)
+    assert abstract.lef_size(CASES / "size_case.lef", "size_good") == (1.92, 7.56)
 
 
 # RATIOS

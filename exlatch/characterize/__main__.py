@@ -1,5 +1,4 @@
 import argparse
-import re
 import resource
 import sys
 import time
@@ -7,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from exlatch import ngspice
+from exlatch.characterize import abstract
 from exlatch.characterize import latch as latches
 from exlatch.characterize import liberty
 from exlatch.characterize.bench import CharacterizationError
@@ -24,22 +24,6 @@ def library_cells(config):
     except (tomllib.TOMLDecodeError, KeyError) as error:
         raise CharacterizationError(f"no [library] cells in {path}: {error}") from None
     return list(cells)
-
-
-def lef_macro(path, cell):
-    """Area (um2) and CLASS of the cell's macro in its LEF."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterizationError(f"LEF not found: {path}")
-    text = path.read_text()
-    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise CharacterizationError(f"no MACRO {cell} in {path}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
-    kind = re.search(r"^\s*CLASS\s+([A-Z ]+?)\s*;", macro.group(1), re.M)
-    if not size or not kind:
-        raise CharacterizationError(f"MACRO {cell} in {path} has no SIZE or CLASS")
-    return float(size.group(1)) * float(size.group(2)), kind.group(1).split()
 
 
 def characterize_latch(cell, area, netlist, corner, root, jobs, pdk, log):
@@ -85,7 +69,8 @@ def main(arguments=None):
         condition = ngspice.corner(options.corner)
         cells = []
         for cell in library_cells(options.config):
-            area, kind = lef_macro(options.lef.format(cell=cell), cell)
+            width, height, kind = abstract.macro(options.lef.format(cell=cell), cell)
+            area = width * height
             if cell in latches.LATCHES:
                 netlist = options.extracted.format(cell=cell)
                 cells.append(characterize_latch(cell, area, netlist, options.corner, root, options.jobs,
@@ -94,7 +79,7 @@ def main(arguments=None):
                 cells.append(liberty.Physical(cell, area, PHYSICAL[kind[1]]))
             else:
                 raise CharacterizationError(f"{cell} (CLASS {' '.join(kind)}) has no characterisation")
-    except (CharacterizationError, ngspice.SimulationError, WaveError) as error:
+    except (CharacterizationError, abstract.LefError, ngspice.SimulationError, WaveError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
 

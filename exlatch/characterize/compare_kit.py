@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exlatch import ngspice, spice
+from exlatch.characterize.abstract import LefError, area
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "exl_dicelat_1"
@@ -48,40 +49,6 @@ class Figures:
     d_to_q_ps: dict            # rise, fall (edges of Q)
     clock_energy_fj: float
     d_charge_fc: dict          # rise, fall (edges of D)
-
-
-# LEF
-
-def lef_size(path, cell):
-    """Width and height (um) from the SIZE statement of a MACRO."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"LEF not found: {path}")
-    inside = False
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split("#", 1)[0].replace(";", " ; ").split()
-        if not words:
-            continue
-        if words[0] == "MACRO":
-            inside = len(words) > 1 and words[1] == cell
-        elif inside and words[:2] == ["END", cell]:
-            break
-        elif inside and words[0] == "SIZE":
-            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                raise CompareError(f"{path}, line {number}: SIZE of {cell} is not 'SIZE width BY height ;'")
-            try:
-                width, height = float(words[1]), float(words[3])
-            except ValueError:
-                raise CompareError(f"{path}, line {number}: SIZE of {cell} is not two numbers") from None
-            if width <= 0 or height <= 0:
-                raise CompareError(f"{path}, line {number}: SIZE of {cell} is not positive")
-            return width, height
-    raise CompareError(f"no SIZE of MACRO {cell} in {path}")
-
-
-def area(path, cell):
-    width, height = lef_size(path, cell)
-    return width * height
 
 
 # NETLISTS
@@ -297,7 +264,7 @@ def main(argv=None):
         ]
         root = os.environ.get("SIGNOFF_DIR") or None
         print("\n".join(report(measure(latches, args.driver_netlist, args.corner, args.kit, root))))
-    except (CompareError, ngspice.SimulationError, OSError) as error:
+    except (CompareError, LefError, ngspice.SimulationError, OSError) as error:
         print(f"compare_kit: error: {error}", file=sys.stderr)
         return 1
     return 0
