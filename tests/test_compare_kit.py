@@ -3,10 +3,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 from exlatch import ngspice, spice
-from exlatch.characterize import abstract, compare_kit
+from exlatch.characterize import abstract, compare_kit, libparse
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -252,3 +253,43 @@ def test_kit_d_charge_against_the_gate_area(measured):
     print(f"bench {measured['kit'].d_charge_fc}, gate area {estimate:.3f} fC")
     for edge in ("rise", "fall"):
         assert measured["kit"].d_charge_fc[edge] == pytest.approx(estimate, rel=0.25, abs=0)
+
+
+# D TO Q AGAINST THE LIBERTY TABLES
+
+def liberty_table(path, cell, pin, related, group):
+    """Index and values of a timing table, the index from the table or else from its template."""
+    library = libparse.read(path)
+    templates = {template.args[0]: template for template in library.children("lu_table_template")}
+    found = next(item for item in library.children("cell") if item.args == [cell])
+    output = next(item for item in found.children("pin") if item.args == [pin])
+    timing = next(item for item in output.children("timing") if item.attributes["related_pin"] == related)
+    table = timing.children(group)[0]
+
+    def index(name):
+        source = table if table.complex_values(name) else templates[table.args[0]]
+        return [float(value) for value in source.complex_values(name)[0][0].split(",")]
+
+    values = numpy.array([[float(value) for value in row.split(",")] for row in table.complex_values("values")[0]])
+    return index("index_1"), index("index_2"), values
+
+
+def lookup(table, slew, load):
+    slews, loads, values = table
+    return numpy.interp(slew, slews, [numpy.interp(load, loads, row) for row in values])
+
+
+def test_d_to_q_against_the_liberty_tables(measured):
+    """The kit inverter's table delay into our D pin capacitance, plus our D to Q at its output slew."""
+    kit = ngspice.kit_root() / "libs.ref/sg13g2_stdcell/lib" / f"sg13g2_stdcell_{CORNER}.lib"
+    ours = ROOT / "lib" / f"exlatch_{CORNER}.lib"
+    data = next(item for item in next(cell for cell in libparse.read(ours).children("cell")
+                                      if cell.args == [compare_kit.CELL]).children("pin") if item.args == ["D"])
+    for edge in ("rise", "fall"):
+        load = float(data.attributes[f"{edge}_capacitance"])
+        driver = liberty_table(kit, compare_kit.DRIVER, "Y", "A", f"cell_{edge}")
+        driver_slew = lookup(liberty_table(kit, compare_kit.DRIVER, "Y", "A", f"{edge}_transition"), 0.05, load)
+        latch = liberty_table(ours, compare_kit.CELL, "Q", "D", f"cell_{edge}")
+        estimate = (lookup(driver, 0.05, load) + lookup(latch, driver_slew, compare_kit.LOAD * 1e12)) * 1e3
+        print(f"{edge}: bench {measured['dicel'].d_to_q_ps[edge]:.1f} ps, tables {estimate:.1f} ps")
+        assert measured["dicel"].d_to_q_ps[edge] == pytest.approx(estimate, rel=0.1, abs=0)
