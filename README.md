@@ -134,6 +134,17 @@ The `compare_kit` bench (`exlatch/characterize/compare_kit.py`) places exl_dicel
 
 The figures of exl_dicelat_1 are printed with the prefix `dicel`, those of sg13g2_dlhq_1 with `kit`. Our ratios are printed as `dicel_area_ratio`, `dicel_d_to_q_ratio` (slower edge over slower edge), `dicel_clock_energy_ratio` and `dicel_d_charge_ratio` (larger edge over larger edge). The GATE energy is taken on the second of two cycles, because the operating point leaves some inner nodes of sg13g2_dlhq_1 off their settled levels.
 
+The figures of the clean-clone `.ci/run` at commit 1625223:
+
+| figure | exl_dicelat_1 typ | sg13g2_dlhq_1 typ | exl_dicelat_1 slow | sg13g2_dlhq_1 slow |
+|---|---|---|---|---|
+| area (um²) | 90.72 | 30.84 | 90.72 | 30.84 |
+| D to Q, Q rising / falling (ps) | 274 / 408 | 227 / 197 | 443 / 619 | 353 / 308 |
+| energy per GATE cycle (fJ) | 27.5 | 19.2 | 22.3 | 15.6 |
+| D charge per edge (fC) | 4.43 | 3.22 | 3.86 | 2.80 |
+
+The ratios of exl_dicelat_1 to the kit latch are 2.94 in area, 1.80 in D to Q delay (1.75 at the slow corner), 1.43 in clock energy and 1.37 in D charge. Its Q falling delay is twice the kit's.
+
 The stretch rows `kit_area_ratio`, `kit_delay_ratio`, `kit_energy_ratio` and `kit_qcrit_ratio` judge exl_qnulat_1. The bench prints none of their figures until that cell is built, and those rows are pending. To run the bench outside signoff at a corner of the limits file:
 
 ```
