@@ -337,3 +337,38 @@ def test_lef_without_class_fails(tmp_path):
     path.write_text("MACRO cut\n  SIZE 0.48 BY 7.56 ;\nEND cut\n")
     with pytest.raises(abstract.LefError, match="no CLASS"):
         abstract.macro(path, "cut")
+
+
+def test_gate_table_point_matches_a_direct_run(tmp_path):
+    """GATE rising to Q at 0.1 ns and 5.5 fF, with D moved while GATE was low, against a 1 ps run."""
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing: run make extract first")
+    slew, load = 0.1e-9, 5.5e-15
+    ramp = slew / 0.6
+
+    def edges(start, moments):
+        points, level = [(0, start)], start
+        for moment in moments:
+            points += [(moment - ramp / 2, level), (moment + ramp / 2, VDD - level)]
+            level = VDD - level
+        return "PWL(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
+
+    body = "\n".join([
+        f".include {EXTRACTED}",
+        f"Vvdd VDD 0 {VDD}",
+        "Vvss VSS 0 0",
+        f"Vgate GATE 0 {edges(VDD, [0.5e-9, 2.5e-9, 4.5e-9, 6.5e-9])}",
+        f"Vd D 0 {edges(0, [1.5e-9, 5.5e-9])}",
+        ngspice.instance(EXTRACTED, CELL),
+        f"Cq Q 0 {load}",
+        ".tran 1p 9n 0 1p",
+        f".meas tran rise TRIG v(GATE) VAL={VDD / 2} RISE=1 TARG v(Q) VAL={VDD / 2} RISE=1",
+        f".meas tran fall TRIG v(GATE) VAL={VDD / 2} RISE=2 TARG v(Q) VAL={VDD / 2} FALL=1",
+    ])
+    direct = ngspice.run(ngspice.deck("direct GATE to Q", CORNER, body), tmp_path, ["rise", "fall"])
+    i, j = latch.SLEWS.index(slew), latch.LOADS.index(load)
+    table = {name: committed_table("Q", "GATE", group)[i, j] * 1e-9 for name, group in
+             (("rise", "cell_rise"), ("fall", "cell_fall"))}
+    print({name: f"{table[name] / PS:.2f} ps vs {direct[name] / PS:.2f} ps" for name in table})
+    for name in table:
+        assert table[name] == pytest.approx(direct[name], rel=0.01, abs=0)
