@@ -36,8 +36,8 @@ module exl_dicelat_1 (Q, D, GATE);
   specify
     (D => Q) = (0.268421, 0.411624);
     (posedge GATE => (Q : D)) = (0.300187, 0.30848);
-    $setuphold (negedge GATE, posedge D, 0.201172, -0.0673828, notifier,,, delayed_GATE, delayed_D);
-    $setuphold (negedge GATE, negedge D, 0.304321, -0.227539, notifier,,, delayed_GATE, delayed_D);
+    $setuphold (negedge GATE, posedge D, 0.0919189, -0.0673828, notifier,,, delayed_GATE, delayed_D);
+    $setuphold (negedge GATE, negedge D, 0.270142, -0.227539, notifier,,, delayed_GATE, delayed_D);
     $width (posedge GATE, 0.15918, 0, notifier);
   endspecify
 endmodule

@@ -13,7 +13,7 @@ RAIL_SHARE = 0.1               # a net is right within 10 % of its rail
 DELAY_SHARE = 1.1              # Q within 110 % of its unconstrained delay
 JUDGE_AFTER = 1e-9             # from the closing edge
 LEAD = 0.2e-9                  # quiet time before the first ramp of a constraint case
-HOLD_MARGIN = 50e-12           # D moves back this long after the hold time
+HOLD_MARGIN = 0.1e-9           # in a setup case, D moves back this long after GATE reaches its rail
 RESOLUTION = 1e-12
 TABLE_STEP = 5e-12             # maximum time steps
 SEARCH_STEP = 10e-12
@@ -286,26 +286,32 @@ def hold_passes(bench, latch, wave, stored, judge_at):
 def setup(bench, latch, holds, delays):
     """Least time before GATE falls at which D may arrive, by D slew, GATE slew and D's edge.
 
-    D moves back HOLD_MARGIN after the later of the closing edge and the hold time of that edge (and
-    never before its first ramp ends), so a point passes only on what the latch stored. A negative
-    hold would otherwise pull D back before the closing edge and tie each setup to the hold table.
-    delays holds the unconstrained D to Q delay by D slew and Q's edge at the constraint load.
+    D moves back once GATE has reached its low rail, HOLD_MARGIN later, and never before the hold
+    time of that edge, so a point passes only on what the latch stored. The latch is judged 1 ns
+    after the later of the closing edge and the end of D's return. delays holds the unconstrained
+    D to Q delay by D slew and Q's edge at the constraint load.
     """
-    def build(index, key, value):
+    def timing(key, value):
         i, j, rising = key
+        data_ramp, enable_ramp = stimulus.ramp_time(SLEWS[i]), stimulus.ramp_time(SLEWS[j])
         close = _close(key, value, 1)
         arrive = close - value
-        back = max(close + max(holds[(i, j, not rising)], 0.0) + HOLD_MARGIN,
-                   arrive + stimulus.ramp_time(SLEWS[i]) + 10e-12)
+        back = max(close + holds[(i, j, not rising)] + HOLD_MARGIN,
+                   close + enable_ramp / 2 + HOLD_MARGIN + data_ramp / 2,
+                   arrive + data_ramp + 10e-12)
+        return close, arrive, back, back + data_ramp / 2 + JUDGE_AFTER
+
+    def build(index, key, value):
+        i, j, rising = key
+        close, arrive, back, judge_at = timing(key, value)
         data = stimulus.edges(bench.vdd, not rising, [arrive, back], SLEWS[i])
         enable = stimulus.edges(bench.vdd, True, [close], SLEWS[j])
-        return _case(bench, latch, index, key, data, enable, CONSTRAINT_LOAD, close + JUDGE_AFTER + 20e-12,
-                     nodes=True)
+        return _case(bench, latch, index, key, data, enable, CONSTRAINT_LOAD, judge_at + 20e-12, nodes=True)
 
     def judge(key, value, wave):
         i, _, rising = key
-        close = _close(key, value, 1)
-        return setup_passes(bench, latch, wave, rising, close - value, delays[(i, rising)], close + JUDGE_AFTER)
+        _, arrive, _, judge_at = timing(key, value)
+        return setup_passes(bench, latch, wave, rising, arrive, delays[(i, rising)], judge_at)
 
     return _search(bench, "setup", constraint_keys(), SETUP_BRACKET, build, judge)
 
