@@ -103,23 +103,23 @@ make update-models           # copies them to lib/ and writes verilog/ from the 
 | input energy | D moving while GATE is low, and GATE moving with D equal to Q, each state in its own `when` group |
 | leakage | supply power at the operating point of each of the six states, the state held by node sets on Q and n0 to n3 |
 
-A setup point passes only if Q reaches the new value within 110 % of the unconstrained D to Q delay, and Q and all four DICE nodes are within 10 % of their rails 1 ns after the closing edge. D moves back 50 ps after the later of the closing edge and the hold time of that edge, so a point cannot pass on D still being right after the latch closed. A hold point passes if Q never crosses VDD/2 and the same nodes are right 1 ns after the closing edge. The storage nets of each latch are listed in `exlatch/characterize/latch.py`.
+A setup point passes only if Q reaches the new value within 110 % of the unconstrained D to Q delay, and Q and all four DICE nodes are within 10 % of their rails 1 ns after D has moved back to its old value. D moves back 100 ps after GATE reaches its low rail, and never before the hold time, so a point cannot pass on D still being right after the latch closed. A hold point passes if Q never crosses VDD/2 and the same nodes are right 1 ns after the closing edge. Setup and hold are each found with the other side held, as the kit's are, so a D pulse that meets both only at their limits is not simulated. The storage nets of each latch are listed in `exlatch/characterize/latch.py`.
 
 The Verilog models (`verilog/CELL.v`) are written by `exlatch/characterize/verilog.py` from the committed typical Liberty. Each `specify` figure is the table entry nearest to a 0.1 ns slew and a 5 fF load. The tap and fill cells are listed with area, `dont_use` and `dont_touch`, as the kit lists its fill cells, and their models are empty modules.
 
-exl_dicelat_1 at a 0.1 ns input slew and a 5.5 fF load, from the committed Liberty files (`make liberty` at commit 614c6ec):
+exl_dicelat_1 at a 0.1 ns input slew and a 5.5 fF load, from the committed Liberty files (`make liberty JOBS=4` with the characteriser of commit a97f234):
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
 | D to Q, Q rising / falling (ps) | 268 / 412 | 419 / 606 |
 | GATE to Q, Q rising / falling (ps) | 300 / 309 | 470 / 478 |
-| setup, D rising / falling (ps) | 201 / 304 | 321 / 456 |
+| setup, D rising / falling (ps) | 92 / 270 | 161 / 403 |
 | hold, D rising / falling (ps) | -67 / -228 | -111 / -329 |
 | GATE minimum pulse width (ps) | 159 | 226 |
 | D / GATE capacitance (fF) | 3.68 / 3.26 | 3.56 / 3.18 |
 | mean leakage (pW) | 419 | 2283 |
 
-That run took 9.0 CPU-minutes for the typical corner and 8.5 for the slow one.
+That run took 10.9 CPU-minutes for the typical corner and 10.5 for the slow one, most of it in the setup and hold bisections (50 cases a step, 11 or 12 steps).
 
 ## Comparison with the kit latch
 
