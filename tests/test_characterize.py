@@ -372,3 +372,26 @@ def test_gate_table_point_matches_a_direct_run(tmp_path):
     print({name: f"{table[name] / PS:.2f} ps vs {direct[name] / PS:.2f} ps" for name in table})
     for name in table:
         assert table[name] == pytest.approx(direct[name], rel=0.01, abs=0)
+
+
+# SETUP CASE TIMING
+
+@pytest.mark.parametrize("hold", [-300 * PS, 0.0, 400 * PS])
+def test_setup_case_returns_d_after_gate_is_at_its_rail_and_after_the_hold_time(hold):
+    key = (2, 3, True)                     # D slew 0.1 ns, GATE slew 0.32 ns
+    data_ramp, enable_ramp = stimulus.ramp_time(latch.SLEWS[2]), stimulus.ramp_time(latch.SLEWS[3])
+    close, arrive, back, judge_at = latch.setup_timing(key, 150 * PS, hold)
+    assert close - arrive == pytest.approx(150 * PS, abs=1e-18)
+    return_starts = back - data_ramp / 2
+    assert return_starts >= close + enable_ramp / 2 + latch.HOLD_MARGIN - 1e-18
+    assert back >= close + hold + latch.HOLD_MARGIN - 1e-18
+    assert back == pytest.approx(max(close + enable_ramp / 2 + latch.HOLD_MARGIN + data_ramp / 2,
+                                     close + hold + latch.HOLD_MARGIN), abs=1e-18)
+    assert judge_at == pytest.approx(back + data_ramp / 2 + latch.JUDGE_AFTER, abs=1e-18)
+    assert judge_at >= close + latch.JUDGE_AFTER
+
+
+def test_setup_case_never_overlaps_the_d_ramps():
+    key = (4, 0, False)                    # D slew 1 ns, GATE slew 10 ps, D arriving after the close
+    _, arrive, back, _ = latch.setup_timing(key, -800 * PS, -1e-9)
+    assert back - arrive > stimulus.ramp_time(latch.SLEWS[4])

@@ -293,13 +293,7 @@ def setup(bench, latch, holds, delays):
     """
     def timing(key, value):
         i, j, rising = key
-        data_ramp, enable_ramp = stimulus.ramp_time(SLEWS[i]), stimulus.ramp_time(SLEWS[j])
-        close = _close(key, value, 1)
-        arrive = close - value
-        back = max(close + holds[(i, j, not rising)] + HOLD_MARGIN,
-                   close + enable_ramp / 2 + HOLD_MARGIN + data_ramp / 2,
-                   arrive + data_ramp + 10e-12)
-        return close, arrive, back, back + data_ramp / 2 + JUDGE_AFTER
+        return setup_timing(key, value, holds[(i, j, not rising)])
 
     def build(index, key, value):
         i, j, rising = key
@@ -314,6 +308,17 @@ def setup(bench, latch, holds, delays):
         return setup_passes(bench, latch, wave, rising, arrive, delays[(i, rising)], judge_at)
 
     return _search(bench, "setup", constraint_keys(), SETUP_BRACKET, build, judge)
+
+
+def setup_timing(key, value, hold):
+    """Closing edge, D's arrival, D's return and the judging time of a setup case (50 % points)."""
+    i, j, _ = key
+    data_ramp, enable_ramp = stimulus.ramp_time(SLEWS[i]), stimulus.ramp_time(SLEWS[j])
+    close = _close(key, value, 1)
+    arrive = close - value
+    back = max(close + hold + HOLD_MARGIN, close + enable_ramp / 2 + HOLD_MARGIN + data_ramp / 2,
+               arrive + data_ramp + 10e-12)
+    return close, arrive, back, back + data_ramp / 2 + JUDGE_AFTER
 
 
 def setup_passes(bench, latch, wave, stored, arrive, delay, judge_at):
