@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exlatch import ngspice, spice
+from exlatch.characterize import stimulus
 from exlatch.characterize.abstract import LefError, area
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,7 +22,7 @@ DRIVER_PORTS = {"A", "Y", "VDD", "VSS"}
 
 # STIMULUS
 SLEW = 50e-12                  # driver input, 20 % to 80 %
-RAMP = SLEW / 0.6              # the same ramp from rail to rail
+RAMP = stimulus.ramp_time(SLEW)  # the same ramp from rail to rail
 LOAD = 5e-15                   # on Q
 STEP = 2e-12                   # .tran maximum step
 SPACING = 2e-9                 # between edges
@@ -70,14 +71,9 @@ def instance(name, cell, nets):
 
 # DECK
 
-def pwl(start, edges, vdd):
-    """A rail-to-rail input from start, turning over at each edge."""
-    points = [(0, start)]
-    level = start
-    for edge in edges:
-        points += [(edge, level), (edge + RAMP, vdd - level)]
-        level = vdd - level
-    return "PWL(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")"
+def pwl(start_high, edges, vdd):
+    """A rail-to-rail input that turns over at each edge, an edge being where its ramp starts."""
+    return stimulus.pwl(stimulus.edges(vdd, start_high, [middle(edge) for edge in edges], SLEW))
 
 
 def middle(edge):
@@ -88,9 +84,9 @@ def latch_lines(latch, latch_cell, driver, vdd):
     """Three instances of one latch: D edges with GATE high, and GATE cycles at D = 0 and at D = 1."""
     p = latch.prefix
     lines = []
-    cycles = pwl(0, EDGES, vdd)
+    cycles = pwl(False, EDGES, vdd)
     cases = {
-        "t": (pwl(vdd, EDGES[0::2], vdd), "0"),
+        "t": (pwl(True, EDGES[0::2], vdd), "0"),
         "c0": (f"{vdd:g}", cycles),
         "c1": ("0", cycles),
     }
