@@ -28,7 +28,7 @@ LIBERTY_TYP := lib/exlatch_typ_1p20V_25C.lib
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 VERILOG_SOURCES := exlatch/characterize/verilog.py exlatch/characterize/libparse.py
 
-.PHONY: all gds netlists lef liberty verilog extract test signoff update-views update-models clean
+.PHONY: all gds netlists lef liberty verilog extract test signoff update-views update-models clean platform block
 
 all: gds netlists lef verilog build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
 
@@ -88,6 +88,46 @@ $(KIT_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: signoff/exlatch
 build/flow/make_tracks.tcl: exlatch/template.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m exlatch.template --tracks > $@
+
+# PLATFORM
+# The platform folder of the flow is assembled here from our views and the kit's technology files.
+KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+PLATFORM_DIR := $(CURDIR)/build/platform/exlatch
+PLATFORM_SOURCES := flow/platform/config.mk flow/platform/pdn.tcl flow/platform/tapcell.tcl flow/make_tracks.tcl
+
+platform: $(PLATFORM_DIR)/config.mk
+
+$(PLATFORM_DIR)/config.mk: $(PLATFORM_SOURCES) $(ROW_CELLS:%=lef/%.lef) lef/exlatch_site.lef $(wildcard lib/*.lib) \
+		$(ROW_CELLS:%=build/gds/%.gds)
+	rm -rf $(PLATFORM_DIR)
+	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/lib $(PLATFORM_DIR)/gds
+	cp $(KIT_TECH_LEF) $(PLATFORM_DIR)/lef/
+	cp $(ROW_CELLS:%=lef/%.lef) lef/exlatch_site.lef $(PLATFORM_DIR)/lef/
+	cp lib/*.lib $(PLATFORM_DIR)/lib/
+	cp $(ROW_CELLS:%=build/gds/%.gds) $(PLATFORM_DIR)/gds/
+	cp $(KIT_PLATFORM)/setRC.tcl $(KIT_PLATFORM)/rcx_patterns.rules $(KIT_PLATFORM)/sg13g2.map \
+		$(KIT_PLATFORM)/sg13g2.lyp $(PLATFORM_DIR)/
+	sed -e 's|<layer-properties_file>.*</layer-properties_file>|<layer-properties_file>$(PLATFORM_DIR)/sg13g2.lyp</layer-properties_file>|' \
+		-e 's|<map-file>.*</map-file>|<map-file>$(PLATFORM_DIR)/sg13g2.map</map-file>|' \
+		$(KIT_PLATFORM)/sg13g2.lyt > $(PLATFORM_DIR)/exlatch.lyt
+	cp flow/platform/pdn.tcl flow/platform/tapcell.tcl flow/make_tracks.tcl $(PLATFORM_DIR)/
+	cp flow/platform/config.mk $@
+
+# ROUTED BLOCK
+# ORFS runs from its own Makefile with every result under build/block.
+NUM_CORES ?= $(shell nproc)
+OR_SEED ?= 1
+BLOCK_HOME := $(CURDIR)/build/block
+BLOCK_RESULTS := $(BLOCK_HOME)/results/exlatch/exl_hitreg/base
+ORFS = $(MAKE) --no-print-directory -C $(BLOCK_HOME) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/exl_hitreg/config.mk PLATFORM_DIR=$(PLATFORM_DIR) WORK_HOME=$(BLOCK_HOME) \
+	NUM_CORES=$(NUM_CORES) OR_SEED=$(OR_SEED)
+
+block: platform
+	@mkdir -p $(BLOCK_HOME)
+	$(ORFS) finish
+	test -f $(BLOCK_RESULTS)/6_final.odb -a -f $(BLOCK_RESULTS)/6_final.gds
 
 # COMMITTED VIEWS
 update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch

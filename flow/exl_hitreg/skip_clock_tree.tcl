@@ -1,0 +1,1 @@
+set_cts_config -skip_nets [get_nets GATE]
