@@ -1,10 +1,10 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-ROW_CELLS := exl_tap_1 exl_fill_1 exl_fill_2 exl_fill_4 exl_fill_8 exl_dicelat_1
+ROW_CELLS := exl_tap_1 exl_fill_1 exl_fill_2 exl_fill_4 exl_fill_8 exl_dicelat_1 exl_inv_1 exl_buf_1 exl_tiehi exl_tielo
 BLOCK_CELLS := exl_pcells
 CELLS := $(ROW_CELLS) $(BLOCK_CELLS)
-DEVICE_CELLS := exl_dicelat_1
+DEVICE_CELLS := exl_dicelat_1 exl_inv_1 exl_buf_1 exl_tiehi exl_tielo
 KIT_CELLS := sg13g2_dlhq_1 sg13g2_inv_1
 LAYOUT_SOURCES := $(wildcard exlatch/*.py exlatch/pcells/*.py)
 
