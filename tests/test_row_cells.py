@@ -96,7 +96,7 @@ def test_failures_take_margin_exactly():
 
 
 def test_failures_take_a_case_margin():
-    probes = [(0, "bias", "v(xcase0.bias)", (0, 0.25))]
+    probes = [(0, "bias", "v(xcase0.bias)", (0, BIAS_MARGIN))]
     assert failures({"v(xcase0.bias)": 0.299}, probes, 1.2) == []
     assert failures({"v(xcase0.bias)": 0.301}, probes, 1.2) == [(0, "bias", 0.301)]
 
@@ -111,3 +111,23 @@ def test_bench_refuses_an_unknown_port(tmp_path):
     path.write_text(".subckt exl_inv_1 A B Y VDD VSS\n.ends\n")
     with pytest.raises(BenchError):
         bench({"exl_inv_1": path}, [("exl_inv_1", {"A": 0}, {"Y": 1})], 1.2)
+
+
+# TIE STRUCTURE
+def rail_gates(subckt):
+    """Transistors of a subckt whose gate is on a rail."""
+    return [device.name for device in subckt.devices
+            if device.model.startswith("sg13_lv_") and device.terminals[1] in ("VDD", "VSS")]
+
+
+@pytest.mark.parametrize("cell", ["exl_tiehi", "exl_tielo"])
+def test_no_tie_gate_on_a_rail(netlists, cell):
+    subckt = spice.read_subckt(netlists[cell], cell)
+    assert len([device for device in subckt.devices if device.model.startswith("sg13_lv_")]) == 2
+    assert rail_gates(subckt) == []
+
+
+def test_rail_gate_is_found(tmp_path):
+    path = tmp_path / "tie.spice"
+    path.write_text(".subckt exl_tiehi L_HI VDD VSS\nX0 L_HI VSS VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n")
+    assert rail_gates(spice.read_subckt(path, "exl_tiehi")) == ["X0"]
