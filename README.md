@@ -26,8 +26,14 @@ The tools come with the machine: KLayout (and its Python module), xschem with th
 | cell | function | ports | size (um) |
 |---|---|---|---|
 | exl_dicelat_1 | latch, transparent while GATE is high, one DICE cell | D, GATE, Q, VDD, VSS | 12.00 x 7.56 |
+| exl_inv_1 | inverter | A, Y, VDD, VSS | 2.88 x 7.56 |
+| exl_buf_1 | buffer, two inverters | A, X, VDD, VSS | 3.84 x 7.56 |
+| exl_tiehi | constant 1 | L_HI, VDD, VSS | 2.40 x 7.56 |
+| exl_tielo | constant 0 | L_LO, VDD, VSS | 2.40 x 7.56 |
 | exl_tap_1 | well and substrate tap | VDD, VSS | 0.48 x 7.56 |
 | exl_fill_1, _2, _4, _8 | fill, with the tap bands of the template | VDD, VSS | 0.48 to 3.84 x 7.56 |
+
+A tie cell drives its output through one transistor whose gate is held by a diode-connected transistor of the other type, so no gate sits on a rail. That inner node (`bias`) sits a subthreshold voltage off its rail, 83 mV above VSS in exl_tiehi at the typical corner on the schematic. `tests/test_row_cells.py` checks the truth table of the four cells at both corners on the schematic and extracted netlists.
 
 The other cells of the release are listed in `signoff/pending` until they are built. `exl_pcells` is not a library cell. It is the PCell gallery described below, signed off as a block.
 
