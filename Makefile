@@ -124,10 +124,16 @@ ORFS = $(MAKE) --no-print-directory -C $(BLOCK_HOME) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/flow/exl_hitreg/config.mk PLATFORM_DIR=$(PLATFORM_DIR) WORK_HOME=$(BLOCK_HOME) \
 	NUM_CORES=$(NUM_CORES) OR_SEED=$(OR_SEED)
 
-block: platform
+block: platform $(ROW_CELLS:%=build/netlist/%.spice)
 	@mkdir -p $(BLOCK_HOME)
 	$(ORFS) finish
 	test -f $(BLOCK_RESULTS)/6_final.odb -a -f $(BLOCK_RESULTS)/6_final.gds
+	$(MAKE) build/netlist/exl_hitreg.spice
+
+# The flow's final netlist is the source, because it holds whatever the flow placed.
+build/netlist/exl_hitreg.spice: build/block/results/exlatch/exl_hitreg/base/6_final.v \
+		$(ROW_CELLS:%=build/netlist/%.spice) exlatch/blocknetlist.py
+	$(PYTHON) -m exlatch.blocknetlist $< $(ROW_CELLS:%=build/netlist/%.spice) -o $@
 
 # COMMITTED VIEWS
 update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
