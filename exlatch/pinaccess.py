@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import glob
 import os
 import re
 import sys
@@ -7,7 +8,7 @@ import tomllib
 
 import klayout.db as db
 
-from exlatch import layers, spice, template
+from exlatch import layers, routedaccess, spice, template
 
 TECH_LEF = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 TRACK_PITCH = round(template.COLUMN * 1000)  # Metal2 tracks, nm from the cell origin
@@ -326,20 +327,22 @@ def expand(path):
     return expanded
 
 
-def row_cells(config):
-    """Cell name to its LEF files, for the row cells of a signoff configuration."""
+def settings(config):
     if not os.path.isfile(config):
         raise PinAccessError(f"configuration {config} not found")
     with open(config, "rb") as stream:
         try:
-            settings = tomllib.load(stream)
+            return tomllib.load(stream)
         except tomllib.TOMLDecodeError as error:
             raise PinAccessError(f"{config}: {error}") from None
 
-    library = settings.get("library", {})
+
+def row_cells(config):
+    """Cell name to its LEF files, for the row cells of a signoff configuration."""
+    library = settings(config).get("library", {})
     if not library.get("cells"):
         raise PinAccessError(f"{config} lists no [library] cells")
-    own = {entry.get("name"): entry for entry in settings.get("cell", [])}
+    own = {entry.get("name"): entry for entry in settings(config).get("cell", [])}
     cells = {}
     for cell in library["cells"]:
         entry = own.get(cell, {})
@@ -350,6 +353,20 @@ def row_cells(config):
             raise PinAccessError(f"{config} gives no LEF for {cell}")
         cells[cell] = [expand(path.replace("{cell}", cell)) for path in ([files] if isinstance(files, str) else files)]
     return cells
+
+
+def routed_database(config):
+    """The [routed] database of a configuration, or None where it has no [routed] table."""
+    routed = settings(config).get("routed")
+    if routed is None:
+        return None
+    if not routed.get("odb"):
+        raise PinAccessError(f"{config}: [routed] gives no odb, and access points are read only from a database")
+    pattern = expand(routed["odb"])
+    found = sorted(glob.glob(pattern)) if glob.has_magic(pattern) else [pattern]
+    if len(found) != 1:
+        raise PinAccessError(f"{config}: [routed] odb {pattern} matches {len(found) or 'no'} files, not one")
+    return found[0]
 
 
 def subcircuit_ports(netlist):
@@ -398,16 +415,44 @@ def report(counts):
     return lines
 
 
+def judge_routed(config, tech, netlist):
+    """Figures and the table of master pins for the routed block that the netlist holds."""
+    path = routed_database(config)
+    if path is None:
+        raise PinAccessError(f"netlist {netlist} holds none of the row cells, and {config} has no [routed] table")
+    block = routedaccess.read_odb(path)
+    if block.name not in subcircuit_ports(netlist):
+        raise PinAccessError(f"netlist {netlist} holds neither a row cell nor the routed block {block.name}")
+
+    cells = row_cells(config)
+    foreign = sorted(block.masters - set(cells))
+    if foreign:
+        raise PinAccessError(f"{block.name} uses {' '.join(foreign)}, which {config} does not list as row cells")
+    counts = {key: tracks for key, tracks in judge(config, tech).items() if key[0] in block.masters}
+
+    found = routedaccess.master_pins(block)
+    lines = report(counts) + [f"routed_min_tracks = {routedaccess.least(found)}"]
+    return lines, [f"{block.name} from {path}"] + routedaccess.table(block, found)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m exlatch.pinaccess",
-                                     description="Metal2 tracks with a Via1 on each signal pin of the row cells' LEF.")
-    parser.add_argument("config", help="signoff configuration that lists the cells and their LEF")
+                                     description="Metal2 tracks with a Via1 on each signal pin of the row cells' LEF, "
+                                                 "or of the routed block from the router's access points.")
+    parser.add_argument("config", help="signoff configuration that lists the cells, their LEF and the routed block")
     parser.add_argument("--tech", default=TECH_LEF, help=f"technology LEF with the Via1 definitions (default {TECH_LEF})")
-    parser.add_argument("--netlist", help="SPICE netlist of the cells, each of whose ports must have a LEF pin to judge")
+    parser.add_argument("--netlist", help="SPICE netlist of the cells, each of whose ports must have a LEF pin to "
+                                          "judge, or of the routed block")
     args = parser.parse_args(argv)
     try:
-        print("\n".join(report(judge(args.config, args.tech, args.netlist))))
-    except (PinAccessError, OSError) as error:
+        ports = subcircuit_ports(args.netlist) if args.netlist else None
+        if ports is not None and not set(ports) & set(row_cells(args.config)):
+            lines, table = judge_routed(args.config, args.tech, args.netlist)
+            print("\n".join(table), file=sys.stderr)
+        else:
+            lines = report(judge(args.config, args.tech, args.netlist))
+        print("\n".join(lines))
+    except (PinAccessError, routedaccess.RoutedAccessError, OSError) as error:
         print(f"pinaccess: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -85,6 +85,14 @@ The `pin_access` bench (`exlatch/pinaccess.py`) reads the committed LEF of every
 python3 -m exlatch.pinaccess signoff/exlatch.toml
 ```
 
+For the routed block (exl_hitreg) the bench reads the detailed router's own access points from the `[routed]` database instead, whenever the netlist it is given holds no row cell. `exlatch/odb_access.py` runs in `openroad -python` and writes out the access points of every signal pin, and `exlatch/routedaccess.py` counts for each instance pin the distinct Metal2 tracks of the block's own track grid that hold a Metal1 access point with a via up. A point counts for a track only if its x lies exactly on it, so the router's half-track and off-grid points count for none. Pins without a net are not judged, because the router gives them no access points. The bench prints `routed_min_tracks`, the least count over every instance of every master pin, for the spec row `pin_access_routed`, and `lef_min_tracks` over the masters that the block uses. The table of master pins, with the instance that has the fewest tracks, goes to stderr:
+
+```
+python3 -m exlatch.pinaccess signoff/exlatch.toml --netlist build/extracted/exl_hitreg.spice
+```
+
+Note that the router stops looking for access points once a pin has enough of them (three on every pin of the first routed block), so the routed count of a pin can be lower than its LEF count.
+
 ## Characterisation
 
 `exlatch/characterize/` characterises every cell of the library in ngspice on the netlist that `signoff extract` writes, so the tables and signoff's `arcs` check simulate the same parasitics. It follows the kit's Liberty conventions: delays from 50 % to 50 %, slews from 20 % to 80 %, a straight input ramp, times in ns, capacitances in pF, energies in pJ and leakage in pW. Tables have 5 input slews (0.01 to 1 ns) by 5 loads (0.5 to 60 fF), and constraint tables 5 D slews by 5 GATE slews. Each ngspice run holds 10 instances of the cell with their own sources and supply, one thread each, and the runs of a step are spread over `JOBS` workers. The grouping into runs does not depend on `JOBS`, so the tables do not either.
