@@ -222,6 +222,19 @@ def test_database_pattern(tmp_path):
     Path(database).with_name("copy.odb").write_bytes(Path(database).read_bytes())
     result = run(routed_config(tmp_path, str(Path(database).parent / "*.odb")), *arguments)
     assert result.returncode != 0 and "matches 2 files, not one" in result.stderr
+    result = run(routed_config(tmp_path, str(Path(database).parent / "*_final.odb")), *arguments)
+    assert result.returncode != 0 and "matches no files, not one" in result.stderr
+    assert "routed_min_tracks" not in result.stdout
+
+
+def test_routed_table_without_odb(tmp_path):
+    cells_lef(tmp_path)
+    config = case.config(tmp_path / "case.toml", ["pa_wide"], str(tmp_path / "cells.lef"))
+    with open(config, "a") as stream:
+        stream.write('\n[routed]\ndef = "block.def"\n')
+    result = run(config, "--tech", str(CASES / "pin_via1.lef"), "--netlist", netlist(tmp_path, "pa_case"))
+    assert result.returncode != 0 and "[routed] gives no odb" in result.stderr
+    assert "routed_min_tracks" not in result.stdout
 
 
 # THE LIBRARY'S OWN LEF
