@@ -12,7 +12,7 @@ apt-get install -y -qq make >/dev/null
 
 # TOOLS THAT COME WITH THE MACHINE
 missing=0
-for tool in klayout xschem ngspice magic netgen signoff; do
+for tool in klayout xschem ngspice magic netgen openroad signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH" >&2
         missing=1

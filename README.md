@@ -19,7 +19,7 @@ signoff run signoff/exlatch.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`, which also holds every cell, spec row, study and fault of the release that is not built yet.
 
-The tools come with the machine: KLayout (and its Python module), xschem with the kit's symbols, ngspice 45 with the kit's OSDI models, Magic and Netgen (through `signoff`), and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest and the `klayout` module are installed from PyPI.
+The tools come with the machine: KLayout (and its Python module), xschem with the kit's symbols, ngspice 45 with the kit's OSDI models, Magic and Netgen (through `signoff`), OpenROAD and OpenROAD-flow-scripts (under `$FLOW_HOME`) for the routed block, and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest and the `klayout` module are installed from PyPI.
 
 ## Cells
 
