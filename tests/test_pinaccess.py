@@ -126,7 +126,9 @@ def test_cells_without_signal_pins(tmp_path):
 
 def test_committed_lef():
     counts = pinaccess.judge(str(ROOT / "signoff" / "exlatch.toml"), pinaccess.TECH_LEF)
-    assert {pin for _, pin in counts} == {"D", "GATE", "Q"}
+    assert set(counts) == {("exl_dicelat_1", "D"), ("exl_dicelat_1", "GATE"), ("exl_dicelat_1", "Q"), ("exl_inv_1", "A"),
+                           ("exl_inv_1", "Y"), ("exl_buf_1", "A"), ("exl_buf_1", "X"), ("exl_tiehi", "L_HI"),
+                           ("exl_tielo", "L_LO")}
     assert min(map(pinaccess.fewest, counts.values())) >= 2
 
 
