@@ -19,7 +19,7 @@ signoff run signoff/exlatch.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`, which also holds every cell, spec row, study and fault of the release that is not built yet.
 
-The tools come with the machine: KLayout (and its Python module), xschem with the kit's symbols, ngspice 45 with the kit's OSDI models, Magic and Netgen (through `signoff`), and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest and the `klayout` module are installed from PyPI.
+The tools come with the machine: KLayout (and its Python module), xschem with the kit's symbols, ngspice 45 with the kit's OSDI models, Magic and Netgen (through `signoff`), OpenROAD and OpenROAD-flow-scripts (under `$FLOW_HOME`) for the routed block, and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest and the `klayout` module are installed from PyPI.
 
 ## Cells
 
@@ -90,6 +90,14 @@ The `pin_access` bench (`exlatch/pinaccess.py`) reads the committed LEF of every
 ```
 python3 -m exlatch.pinaccess signoff/exlatch.toml
 ```
+
+For the routed block (exl_hitreg) the bench reads the detailed router's own access points from the `[routed]` database instead, whenever the netlist it is given holds no row cell. `exlatch/odb_access.py` runs in `openroad -python` and writes out the access points of every signal pin, and `exlatch/routedaccess.py` counts for each instance pin the distinct Metal2 tracks of the block's own track grid that hold a Metal1 access point with a via up. A point counts for a track only if its x lies exactly on it, so the router's half-track and off-grid points count for none. Pins without a net are not judged, because the router gives them no access points. The bench prints `routed_min_tracks`, the least count over every instance of every master pin, for the spec row `pin_access_routed`, and `lef_min_tracks` over the masters that the block uses. The table of master pins, with the instance that has the fewest tracks, goes to stderr:
+
+```
+python3 -m exlatch.pinaccess signoff/exlatch.toml --netlist build/extracted/exl_hitreg.spice
+```
+
+Note that the router stops looking for access points once a pin has enough of them (three on every pin of the first routed block), so the routed count of a pin can be lower than its LEF count.
 
 ## Characterisation
 
