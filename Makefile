@@ -20,8 +20,8 @@ LEF_ARGS_exl_fill_8 := --class spacer
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBERTY := $(CORNERS:%=build/lib/exlatch_%.lib)
-CHARACTERIZE_SOURCES := $(addprefix exlatch/characterize/,__main__.py abstract.py bench.py latch.py liberty.py search.py \
-	stimulus.py waves.py) exlatch/ngspice.py exlatch/spice.py
+CHARACTERIZE_SOURCES := $(addprefix exlatch/characterize/,__main__.py abstract.py bench.py combinational.py latch.py liberty.py \
+	search.py stimulus.py waves.py) exlatch/ngspice.py exlatch/spice.py
 JOBS ?= 1
 
 LIBERTY_TYP := lib/exlatch_typ_1p20V_25C.lib

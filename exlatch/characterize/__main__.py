@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from exlatch import ngspice
-from exlatch.characterize import abstract
+from exlatch.characterize import abstract, combinational
 from exlatch.characterize import latch as latches
 from exlatch.characterize import liberty
 from exlatch.characterize.bench import CharacterizationError
@@ -50,6 +50,34 @@ def characterize_latch(cell, area, netlist, corner, root, jobs, pdk, log):
     return liberty.LatchResults(cell, area, bench.vdd, latch, **steps)
 
 
+def characterize_gate(cell, area, netlist, corner, root, jobs, pdk, log):
+    gate = combinational.GATES[cell]
+    bench = combinational.bench(gate, netlist, corner, root, jobs, pdk)
+    start = time.time()
+    tables = combinational.delay_tables(bench, gate)
+    leakage = combinational.leakage(bench, gate)
+    log(f"{cell} {corner}: tables and leakage in {time.time() - start:.0f} s")
+    return liberty.GateResults(cell, area, gate, tables, leakage)
+
+
+def characterize_tie(cell, area, netlist, corner, root, jobs, pdk, log):
+    tie = combinational.TIES[cell]
+    bench = combinational.bench(tie, netlist, corner, root, jobs, pdk)
+    start = time.time()
+    leakage = combinational.tie_leakage(bench, tie)
+    log(f"{cell} {corner}: leakage in {time.time() - start:.0f} s")
+    return liberty.TieResults(cell, area, tie, leakage)
+
+
+def characterisation(cell):
+    """The characteriser of the cell's kind, or None."""
+    for table, function in ((latches.LATCHES, characterize_latch), (combinational.GATES, characterize_gate),
+                            (combinational.TIES, characterize_tie)):
+        if cell in table:
+            return function
+    return None
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m exlatch.characterize")
     parser.add_argument("config", help="signoff configuration with [library] cells")
@@ -71,10 +99,10 @@ def main(arguments=None):
         for cell in library_cells(options.config):
             width, height, kind = abstract.macro(options.lef.format(cell=cell), cell)
             area = width * height
-            if cell in latches.LATCHES:
+            characterize = characterisation(cell)
+            if characterize is not None:
                 netlist = options.extracted.format(cell=cell)
-                cells.append(characterize_latch(cell, area, netlist, options.corner, root, options.jobs,
-                                                options.pdk, log))
+                cells.append(characterize(cell, area, netlist, options.corner, root, options.jobs, options.pdk, log))
             elif len(kind) == 2 and kind[1] in PHYSICAL:
                 cells.append(liberty.Physical(cell, area, PHYSICAL[kind[1]]))
             else:

@@ -33,6 +33,23 @@ class LatchResults:
     notes: list = field(default_factory=list)
 
 
+@dataclass
+class GateResults:
+    name: str
+    area: float
+    gate: object               # combinational.Gate
+    tables: dict
+    leakage: dict              # input high: power
+
+
+@dataclass
+class TieResults:
+    name: str
+    area: float
+    tie: object                # combinational.Tie
+    leakage: float
+
+
 # FORMATTING
 
 def number(value):
@@ -226,6 +243,58 @@ def latch(results):
     return lines
 
 
+def gate(results):
+    cell = results.gate
+    tables = results.tables
+    lines = [f"  cell ({results.name}) {{", f"    area : {number(results.area)};",
+             f'    cell_footprint : "{cell.footprint}";']
+
+    # LEAKAGE
+    leakage = results.leakage
+    lines.append(f"    cell_leakage_power : {number(numpy.mean(list(leakage.values())) / POWER)};")
+    for high in (True, False):
+        lines += ["    leakage_power () {", f"      value : {number(leakage[high] / POWER)};",
+                  f'      when : "{_state((cell.input,), (high,))}";', "    }"]
+
+    # OUTPUT
+    lines += [f"    pin ({cell.output}) {{", '      direction : "output";', f'      function : "{cell.function}";',
+              f"      max_capacitance : {number(max(latches.LOADS) / CAPACITANCE)};",
+              "      timing () {", f'        related_pin : "{cell.input}";', f"        timing_sense : {cell.sense};",
+              "        timing_type : combinational;"]
+    for group, name in (("cell_rise", "rise_delay"), ("rise_transition", "rise_transition"),
+                        ("cell_fall", "fall_delay"), ("fall_transition", "fall_transition")):
+        table(lines, 4, group, "delay_5x5", tables[name], TIME)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{cell.input}";']
+    table(lines, 4, "rise_power", "energy_5x5", tables["rise_energy"], ENERGY)
+    table(lines, 4, "fall_power", "energy_5x5", tables["fall_energy"], ENERGY)
+    lines += ["      }", "    }"]
+
+    # INPUT
+    rise, fall = tables["rise_capacitance"], tables["fall_capacitance"]
+    lines += [f"    pin ({cell.input}) {{", '      direction : "input";',
+              f"      max_transition : {number(max(latches.SLEWS) / TIME)};",
+              f"      capacitance : {number((rise + fall) / 2 / CAPACITANCE)};",
+              f"      rise_capacitance : {number(rise / CAPACITANCE)};",
+              f"      fall_capacitance : {number(fall / CAPACITANCE)};",
+              "    }", "  }"]
+    return lines
+
+
+def tie(results):
+    cell = results.tie
+    return [
+        f"  cell ({results.name}) {{",
+        f"    area : {number(results.area)};",
+        f'    cell_footprint : "{cell.footprint}";',
+        f"    cell_leakage_power : {number(results.leakage / POWER)};",
+        f"    pin ({cell.output}) {{",
+        '      direction : "output";',
+        f'      function : "{cell.function}";',
+        "    }",
+        "  }",
+    ]
+
+
 def _event(pin, stored, rising):
     """The passive run's event in which the pin moves in the given sense with the given Q."""
     if pin == "enable":
@@ -248,7 +317,8 @@ def _pin_charge(results, pin):
 
 def library(name, condition, cells):
     lines = [header(name, condition).rstrip("\n")]
+    writers = {Physical: physical, LatchResults: latch, GateResults: gate, TieResults: tie}
     for cell in cells:
-        lines += physical(cell) if isinstance(cell, Physical) else latch(cell)
+        lines += writers[type(cell)](cell)
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,10 @@
+* exl_inv_1 as drawn by hand for the characteriser tests, in the form that Magic extracts
+.subckt exl_inv_1 A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
+X1 Y A VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+Cw0 A VDD 1.2e-16
+Cw1 A VSS 1.8e-16
+Cw2 A Y 7e-17
+Cw3 VDD Y 1.8e-16
+Cw4 VSS Y 2.2e-16
+.ends exl_inv_1

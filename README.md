@@ -105,6 +105,8 @@ make update-models           # copies them to lib/ and writes verilog/ from the 
 
 A setup point passes only if Q reaches the new value within 110 % of the unconstrained D to Q delay, and Q and all four DICE nodes are within 10 % of their rails 1 ns after D has moved back to its old value. D moves back 100 ps after GATE reaches its low rail, and never before the hold time, so a point cannot pass on D still being right after the latch closed. A hold point passes if Q never crosses VDD/2 and the same nodes are right 1 ns after the closing edge. Setup and hold are each found with the other side held, as the kit's are, so a D pulse that meets both only at their limits is not simulated. The storage nets of each latch are listed in `exlatch/characterize/latch.py`.
 
+The inverter, the buffer and the tie cells are listed by kind in `exlatch/characterize/combinational.py`. A cell that is in no list and is neither a tap nor a fill cell stops the characteriser. In each instance of exl_inv_1 or exl_buf_1, A rises once and falls once, and each edge of the output gives the delay, slew and energy tables of the A arc (negative unate for the inverter, positive for the buffer). These runs take a maximum step of 1 ps, because the inverter's delays at the smaller loads are only tens of picoseconds. The A capacitance is the charge from A's source over the swing at 0.1 ns and 5.5 fF, so it includes the Miller charge of the switching output. Leakage is taken at the operating point with A low and with A high (`when` "!A" and "A"). Every edge of A moves the output, so A has no internal power of its own, as in the kit's sg13g2_inv_1 and sg13g2_buf_1. The tie cells carry their constant function and the leakage of their operating point, as the kit's sg13g2_tiehi and sg13g2_tielo do. An output that is more than 10 % off its rail at an operating point stops the run.
+
 The Verilog models (`verilog/CELL.v`) are written by `exlatch/characterize/verilog.py` from the committed typical Liberty. Each `specify` figure is the table entry nearest to a 0.1 ns slew and a 5 fF load. The tap and fill cells are listed with area, `dont_use` and `dont_touch`, as the kit lists its fill cells, and their models are empty modules.
 
 exl_dicelat_1 at a 0.1 ns input slew and a 5.5 fF load, from the committed Liberty files (`make liberty JOBS=4` with the characteriser of commit a97f234):
