@@ -135,23 +135,23 @@ def test_measured_tables_follow_the_output_edge(gate, delays):
     # the first input edge rises, so the inverter's output falls there
     rise_edge = 1 if gate.inverting else 0
     fall_edge = 1 - rise_edge
-    assert tables["rise_delay"][i, j] == pytest.approx(delays[rise_edge](i, j), rel=1e-6)
-    assert tables["fall_delay"][i, j] == pytest.approx(delays[fall_edge](i, j), rel=1e-6)
-    assert tables["rise_transition"][i, j] == pytest.approx(output_slew(i, j, rise_edge == 0), rel=1e-6)
-    assert tables["fall_transition"][i, j] == pytest.approx(output_slew(i, j, fall_edge == 0), rel=1e-6)
+    assert tables["rise_delay"][i, j] == pytest.approx(delays[rise_edge](i, j), rel=1e-6, abs=0)
+    assert tables["fall_delay"][i, j] == pytest.approx(delays[fall_edge](i, j), rel=1e-6, abs=0)
+    assert tables["rise_transition"][i, j] == pytest.approx(output_slew(i, j, rise_edge == 0), rel=1e-6, abs=0)
+    assert tables["fall_transition"][i, j] == pytest.approx(output_slew(i, j, fall_edge == 0), rel=1e-6, abs=0)
 
     # the load's CV2 comes off the rising output's energy only
     load_energy = latch.LOADS[j] * VDD ** 2
     assert tables["rise_energy"][i, j] == pytest.approx(VDD * edge_charge(i, j, rise_edge == 0) - load_energy,
-                                                        rel=1e-6)
-    assert tables["fall_energy"][i, j] == pytest.approx(VDD * edge_charge(i, j, fall_edge == 0), rel=1e-6)
+                                                        rel=1e-6, abs=0)
+    assert tables["fall_energy"][i, j] == pytest.approx(VDD * edge_charge(i, j, fall_edge == 0), rel=1e-6, abs=0)
 
 
 def test_pin_capacitance_comes_from_the_pin_slew_and_constraint_load():
     tables = synthetic_results(INVERTER, (first_delay, second_delay))
     i, j = latch.SLEWS.index(latch.PIN_SLEW), latch.LOADS.index(latch.CONSTRAINT_LOAD)
-    assert tables["rise_capacitance"] == pytest.approx(input_charge(i, j, True), rel=1e-6)
-    assert tables["fall_capacitance"] == pytest.approx(input_charge(i, j, False), rel=1e-6)
+    assert tables["rise_capacitance"] == pytest.approx(input_charge(i, j, True), rel=1e-6, abs=0)
+    assert tables["fall_capacitance"] == pytest.approx(input_charge(i, j, False), rel=1e-6, abs=0)
 
 
 def test_output_edge_must_end_inside_its_window():
@@ -161,8 +161,8 @@ def test_output_edge_must_end_inside_its_window():
     bench = SimpleNamespace(vdd=VDD, cell="case")
     eighty = 1.28e-9
     delay, slew = combinational.output_edge(bench, wave, True, True, 0.0, eighty + PS)
-    assert slew == pytest.approx(60 * PS, rel=1e-9)
-    assert delay == pytest.approx(200 * PS, rel=1e-9)
+    assert slew == pytest.approx(60 * PS, rel=1e-9, abs=0)
+    assert delay == pytest.approx(200 * PS, rel=1e-9, abs=0)
     with pytest.raises(CharacterizationError, match="did not complete"):
         combinational.output_edge(bench, wave, True, True, 0.0, eighty - PS)
     with pytest.raises(CharacterizationError, match="output did not fall"):
@@ -177,8 +177,8 @@ def test_output_edge_ahead_of_the_input_half_point():
     wave = {"time": time, "a": numpy.interp(time, [0.0, 1e-9, 2e-9, 3e-9], [0.0, 0.0, VDD, VDD]),
             "y": numpy.interp(time, [0.0, 1.2e-9, 1.5e-9, 3e-9], [VDD, VDD, 0.0, 0.0])}
     delay, slew = combinational.output_edge(SimpleNamespace(vdd=VDD, cell="case"), wave, True, False, 0.0, 3e-9)
-    assert delay == pytest.approx(-150 * PS, rel=1e-9)
-    assert slew == pytest.approx(180 * PS, rel=1e-9)
+    assert delay == pytest.approx(-150 * PS, rel=1e-9, abs=0)
+    assert slew == pytest.approx(180 * PS, rel=1e-9, abs=0)
 
 
 # LIBERTY WRITER

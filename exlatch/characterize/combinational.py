@@ -7,8 +7,8 @@ from exlatch.characterize.bench import Bench, Case, CharacterizationError
 from exlatch.characterize.latch import (CONSTRAINT_LOAD, LOADS, LONGEST_RAMP, PIN_SLEW, RAIL_SHARE, SETTLE,
                                         SLEWS)
 
-# The delay runs take a finer step than the latch's, because an inverter's delay at the 5.5 fF point
-# is only tens of picoseconds and the tables must stay within 1 % of a direct 1 ps run.
+# The delay runs take a 1 ps step, not the latch's 5 ps. At 5 ps the inverter's shortest delays
+# (about 15 ps at 10 ps and 0.5 fF) came out 1 % short and its slews up to 0.6 % off.
 TABLE_STEP = 1e-12
 QUIET = 0.1e-9                 # an edge's window opens this long before its ramp starts
 LEAKAGE_TAIL = 0.2e-9          # the window's last span, whose mean supply current is its leakage
