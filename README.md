@@ -121,6 +121,17 @@ A setup point passes only if Q reaches the new value within 110 % of the unconst
 
 The inverter, the buffer and the tie cells are listed by kind in `exlatch/characterize/combinational.py`. A cell that is in no list and is neither a tap nor a fill cell stops the characteriser. In each instance of exl_inv_1 or exl_buf_1, A rises once and falls once, and each edge of the output gives the delay, slew and energy tables of the A arc (negative unate for the inverter, positive for the buffer). These runs take a maximum step of 1 ps, because the inverter's delays at the smaller loads are only tens of picoseconds. The A capacitance is the charge from A's source over the swing at 0.1 ns and 5.5 fF, so it includes the Miller charge of the switching output. Leakage is taken at the operating point with A low and with A high (`when` "!A" and "A"). Every edge of A moves the output, so A has no internal power of its own, as in the kit's sg13g2_inv_1 and sg13g2_buf_1. The tie cells carry their constant function and the leakage of their operating point, as the kit's sg13g2_tiehi and sg13g2_tielo do. An output that is more than 10 % off its rail at an operating point stops the run.
 
+exl_inv_1 and exl_buf_1 at a 0.1 ns input slew and a 5.5 fF load, from the committed Liberty files:
+
+| figure | exl_inv_1 typ | exl_inv_1 slow | exl_buf_1 typ | exl_buf_1 slow |
+|---|---|---|---|---|
+| A to output, rising / falling (ps) | 65.1 / 61.5 | 84.4 / 80.2 | 102.9 / 105.9 | 143.3 / 147.5 |
+| output slew, rising / falling (ps) | 44.9 / 37.6 | 55.0 / 46.0 | 36.0 / 31.7 | 55.9 / 50.9 |
+| A capacitance (fF) | 3.40 | 3.28 | 2.61 | 2.53 |
+| mean leakage (pW) | 45.8 | 301 | 89.2 | 500 |
+
+The tie cells leak 14.3 pW (exl_tiehi) and 17.5 pW (exl_tielo) at the typical corner. The four cells take 0.5 CPU-minutes of ngspice at each corner.
+
 The Verilog models (`verilog/CELL.v`) are written by `exlatch/characterize/verilog.py` from the committed typical Liberty. Each `specify` figure is the table entry nearest to a 0.1 ns slew and a 5 fF load. The tap and fill cells are listed with area, `dont_use` and `dont_touch`, as the kit lists its fill cells, and their models are empty modules.
 
 exl_dicelat_1 at a 0.1 ns input slew and a 5.5 fF load, from the committed Liberty files (`make liberty JOBS=4` with the characteriser of commit a97f234):
