@@ -119,7 +119,7 @@ $(PLATFORM_DIR)/config.mk: $(PLATFORM_SOURCES) $(ROW_CELLS:%=lef/%.lef) lef/exla
 NUM_CORES ?= $(shell nproc)
 OR_SEED ?= 1
 BLOCK_HOME := $(CURDIR)/build/block
-BLOCK_RESULTS := $(BLOCK_HOME)/results/exlatch/exl_hitreg/base
+BLOCK_RESULTS := build/block/results/exlatch/exl_hitreg/base
 ORFS = $(MAKE) --no-print-directory -C $(BLOCK_HOME) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/flow/exl_hitreg/config.mk PLATFORM_DIR=$(PLATFORM_DIR) WORK_HOME=$(BLOCK_HOME) \
 	NUM_CORES=$(NUM_CORES) OR_SEED=$(OR_SEED)
@@ -131,7 +131,7 @@ block: platform $(ROW_CELLS:%=build/netlist/%.spice)
 	$(MAKE) build/netlist/exl_hitreg.spice
 
 # The flow's final netlist is the source, because it holds whatever the flow placed.
-build/netlist/exl_hitreg.spice: build/block/results/exlatch/exl_hitreg/base/6_final.v \
+build/netlist/exl_hitreg.spice: $(BLOCK_RESULTS)/6_final.v \
 		$(ROW_CELLS:%=build/netlist/%.spice) exlatch/blocknetlist.py
 	$(PYTHON) -m exlatch.blocknetlist $< $(ROW_CELLS:%=build/netlist/%.spice) -o $@
 

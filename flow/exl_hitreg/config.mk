@@ -7,7 +7,8 @@ export SYNTH_NETLIST_FILES ?= $(DESIGN_DIR)/exl_hitreg.v
 export SDC_FILE = $(DESIGN_DIR)/exl_hitreg.sdc
 
 # FLOORPLAN AND PLACEMENT
-# At 35 % the rows leave gaps of every size, so all four fill widths are placed.
+# At 35 % (44 % once the core snaps to the rows) the rows leave gaps of every size, so all four
+# fill widths are placed.
 export CORE_UTILIZATION ?= 35
 export CORE_ASPECT_RATIO ?= 1.0
 export PLACE_DENSITY ?= 0.50

@@ -178,6 +178,69 @@ The stretch rows `kit_area_ratio`, `kit_delay_ratio`, `kit_energy_ratio` and `ki
 python3 -m exlatch.characterize.compare_kit --netlist build/extracted/exl_dicelat_1.spice --corner slow_1p08V_125C
 ```
 
+## Routed block
+
+exl_hitreg is the first block built from the library. Eight DICE latches hold HIT while GATE is high, a status latch whose D is tied high records that GATE has opened, and a tie-low cell drives the block ID bit. GATE reaches the latches through an exl_buf_1, and the outputs leave through exl_buf_1 and exl_inv_1. The netlist `flow/exl_hitreg/exl_hitreg.v` is structural and written by hand, so yosys only copies it. In the full block a clock mux and a clock gate will take the place of `gate_buffer`, and eight QNU flip-flops will sit between HIT and the latches, which will become QNU latches.
+
+| port | direction | function |
+|---|---|---|
+| GATE | in | latch clock, transparent while high |
+| HIT[7:0] | in | hit flags |
+| Q[7:0] | out | held flags |
+| OPENED_N | out | low once GATE has been high |
+| ID | out | block ID bit, 0 |
+
+The SDC puts a 5 ns clock on GATE, with 1 ns input and output delays.
+
+```
+make block NUM_CORES=4
+```
+
+runs OpenROAD-flow-scripts (`$FLOW_HOME`) to its final stage with `OR_SEED=1`, and every result, log and report lands under `build/block/`. It first assembles the flow's platform folder `build/platform/exlatch/` (`make platform`). Only our own cells are in it, so no kit cell can reach the block.
+
+| platform file | source |
+|---|---|
+| `lef/sg13g2_tech.lef` | the kit's technology LEF, copied from `$PDK_ROOT` |
+| `lef/`, `lib/`, `gds/` | our site, LEF abstracts, Liberty and cell layouts |
+| `make_tracks.tcl` | `flow/make_tracks.tcl` |
+| `config.mk`, `pdn.tcl`, `tapcell.tcl` | `flow/platform/` |
+| `setRC.tcl`, `rcx_patterns.rules`, `sg13g2.map`, `sg13g2.lyp` | the kit's ORFS platform, copied |
+| `exlatch.lyt` | the kit platform's `sg13g2.lyt`, pointed at the copied map and layer properties |
+
+We set up the flow as follows:
+
+- The power grid has Metal1 followpins on the rails, and Metal4 and Metal5 straps 1.2 um wide (every 19.2 um and 15.12 um). The Metal5 straps are the block's VDD and VSS pins. Signal pins are on Metal2 and Metal3.
+- exl_tap_1 is placed by `tapcell -distance 9.6`. Inner rows get a tap every 19.2 um and the edge rows one every 9.6 um, so no Activ is more than 19.2 um from a tap in its own row. The kit's latch-up rules LU.a and LU.b allow 20 um. Every cell also has tap bands under both rails.
+- The flow keeps the netlist as written. `keep_netlist.tcl` connects the supplies and then marks every instance and signal net dont_touch before the floorplan (global_connect skips dont_touch instances), and CTS skips GATE. Tie fanout repair, port buffering and timing repair are off.
+- The core utilisation leaves gaps of every size in the rows, so all four fill widths are placed. The final step writes the count of each master to `build/block/reports/exlatch/exl_hitreg/base/6_masters.rpt`.
+- `make block` also writes `build/netlist/exl_hitreg.spice` with `exlatch/blocknetlist.py`. Its source is the flow's final netlist `6_final.v` rather than `exl_hitreg.v`, because it holds whatever the flow placed. It leaves out the tap and fill cells, which hold no devices.
+- The flow's own `make lvs` is not used. signoff judges the block in its `routed` check (final ODB and GDS) and as the block cell exl_hitreg in drc, lvs, pex and original.
+
+The results of `make block NUM_CORES=4` with the Liberty of commit 6ba8bcd:
+
+| master | instances |
+|---|---|
+| exl_dicelat_1 | 9 |
+| exl_buf_1 | 9 |
+| exl_inv_1 | 1 |
+| exl_tiehi | 1 |
+| exl_tielo | 1 |
+| exl_tap_1 | 20 |
+| exl_fill_8, _4, _2, _1 | 33, 14, 19, 17 |
+
+| figure | value |
+|---|---|
+| die | 61.765 x 61.765 um (3814.9 um²) |
+| core | 56.64 x 45.36 um in 6 rows (2569.2 um²) |
+| cell area, without taps and fill | 1135.8 um² (44 % of the core, 47 % with the taps) |
+| routing | 0 violations after detailed routing |
+| timing at the typical corner | no setup or hold violation, 0.9 ns borrowed by the latches on the worst path |
+| run time, as `.ci/run` prints it | 42 s wall, 0.74 CPU-minutes |
+
+The requested utilisation is 35 %, but the core's lower edge snaps from 2.4 um to the first row boundary at 7.56 um, so only 6 rows fit and the effective figure is 44 %.
+
+Note that signoff's `routed` check passes its DRC, LVS and every "uses" item, and fails only on the row `exlatch:routed` that is still in `signoff/pending`.
+
 ## Files
 
 | folder | holds |
@@ -186,6 +249,7 @@ python3 -m exlatch.characterize.compare_kit --netlist build/extracted/exl_dicela
 | `cells/CELL/` | xschem schematic and symbol (the source of the netlist and of the LEF pin directions) and the layout script |
 | `exlatch/characterize/` | characteriser, Liberty writer, Liberty reader, Verilog generator and the kit comparison bench |
 | `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
+| `flow/platform/`, `flow/exl_hitreg/` | our ORFS platform configuration, PDN and tap scripts, and the netlist, constraints and flow settings of exl_hitreg |
 | `lib/`, `verilog/` | committed Liberty files of both corners and the Verilog models, rebuilt and compared by `signoff` |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `doc/` | design review table |
