@@ -1,8 +1,7 @@
-# The platform folder is assembled by `make platform` into build/platform/exlatch. Only our own
-# cells are listed, so no kit standard cell can reach a block.
 export PROCESS = 130
 
 # TECHNOLOGY AND CELLS
+# Only our own cells are listed, so no kit standard cell can reach a block.
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/exlatch_site.lef
 export ADDITIONAL_LEFS += $(filter-out $(TECH_LEF) $(SC_LEF),$(sort $(wildcard $(PLATFORM_DIR)/lef/*.lef)))
