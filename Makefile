@@ -30,7 +30,7 @@ VERILOG_SOURCES := exlatch/characterize/verilog.py exlatch/characterize/libparse
 
 .PHONY: all gds netlists lef liberty verilog extract test signoff update-views update-models clean platform block
 
-all: gds netlists lef verilog build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
+all: gds netlists lef verilog build/flow/make_tracks.tcl build/schematic/exl_pcells.sch build/netlist/exl_hitreg.v
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -75,7 +75,7 @@ build/verilog/%.v: $(LIBERTY_TYP) $(VERILOG_SOURCES)
 	$(PYTHON) -m exlatch.characterize.verilog $(LIBERTY_TYP) build/verilog $*
 
 # EXTRACTED NETLISTS
-extract: $(DEVICE_CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
+extract: $(DEVICE_CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice) build/extracted/exl_hitreg.spice
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/exlatch.toml
 	signoff extract signoff/exlatch.toml $*
@@ -130,10 +130,23 @@ block: platform $(ROW_CELLS:%=build/netlist/%.spice)
 	test -f $(BLOCK_RESULTS)/6_final.odb -a -f $(BLOCK_RESULTS)/6_final.gds
 	$(MAKE) build/netlist/exl_hitreg.spice
 
+# A clone that has not run the flow yet gets it here, for the block's extraction.
+$(BLOCK_RESULTS)/6_final.gds:
+	$(MAKE) block
+
+build/extracted/exl_hitreg.spice: $(BLOCK_RESULTS)/6_final.gds build/netlist/exl_hitreg.spice signoff/exlatch.toml
+	signoff extract signoff/exlatch.toml exl_hitreg
+
 # The flow's final netlist is the source, because it holds whatever the flow placed.
 build/netlist/exl_hitreg.spice: $(BLOCK_RESULTS)/6_final.v \
 		$(ROW_CELLS:%=build/netlist/%.spice) exlatch/blocknetlist.py
 	$(PYTHON) -m exlatch.blocknetlist $< $(ROW_CELLS:%=build/netlist/%.spice) -o $@
+
+# BLOCK MODEL
+# The hand-written netlist after the models of its cells, so that one file simulates the block.
+build/netlist/exl_hitreg.v: flow/exl_hitreg/exl_hitreg.v $(ROW_CELLS:%=verilog/%.v)
+	@mkdir -p $(@D)
+	cat $(ROW_CELLS:%=verilog/%.v) $< > $@
 
 # COMMITTED VIEWS
 update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch

@@ -1,5 +1,3 @@
-"""SPICE netlist of a routed block from its structural Verilog netlist."""
-
 import argparse
 import re
 import sys

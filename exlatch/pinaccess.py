@@ -416,15 +416,17 @@ def report(counts):
 
 
 def judge_routed(config, tech, netlist):
-    """Figures and the table of master pins for the routed block that the netlist holds."""
+    """Figures and the table of master pins for the routed block that the netlist holds beside any row cells."""
     path = routed_database(config)
     if path is None:
-        raise PinAccessError(f"netlist {netlist} holds none of the row cells, and {config} has no [routed] table")
+        raise PinAccessError(f"netlist {netlist} holds more than the row cells, and {config} has no [routed] table")
     block = routedaccess.read_odb(path)
-    if block.name not in subcircuit_ports(netlist):
-        raise PinAccessError(f"netlist {netlist} holds neither a row cell nor the routed block {block.name}")
-
     cells = row_cells(config)
+    others = sorted(set(subcircuit_ports(netlist)) - set(cells))
+    if others != [block.name]:
+        raise PinAccessError(f"netlist {netlist} holds {' '.join(others) or 'no subcircuit'} besides the row cells, "
+                             f"not exactly the routed block {block.name}")
+
     foreign = sorted(block.masters - set(cells))
     if foreign:
         raise PinAccessError(f"{block.name} uses {' '.join(foreign)}, which {config} does not list as row cells")
@@ -445,12 +447,20 @@ def main(argv=None):
                                           "judge, or of the routed block")
     args = parser.parse_args(argv)
     try:
-        ports = subcircuit_ports(args.netlist) if args.netlist else None
-        if ports is not None and not set(ports) & set(row_cells(args.config)):
+        # signoff hands the bench one netlist with every cell of its list, so the row cells and the
+        # routed block can come together.
+        ports = subcircuit_ports(args.netlist) if args.netlist else {}
+        cells = set(row_cells(args.config))
+        table = []
+        if ports and not set(ports) & cells:
             lines, table = judge_routed(args.config, args.tech, args.netlist)
-            print("\n".join(table), file=sys.stderr)
         else:
             lines = report(judge(args.config, args.tech, args.netlist))
+            if set(ports) - cells:
+                routed, table = judge_routed(args.config, args.tech, args.netlist)
+                lines += routed[-1:]
+        if table:
+            print("\n".join(table), file=sys.stderr)
         print("\n".join(lines))
     except (PinAccessError, routedaccess.RoutedAccessError, OSError) as error:
         print(f"pinaccess: error: {error}", file=sys.stderr)

@@ -187,6 +187,27 @@ def test_command_on_a_row_cell(tmp_path):
     assert "routed_min_tracks" not in result.stdout
 
 
+def test_command_on_row_cells_and_the_block(tmp_path):
+    database = block(tmp_path, [("u1", "pa_two", 0, "FN")], {"a": [("u1", "A")]})
+    path = Path(netlist(tmp_path, "pa_case"))
+    path.write_text(".subckt pa_wide A VDD VSS\n.ends\n" + path.read_text())
+    result = run(routed_config(tmp_path, database), "--tech", str(CASES / "pin_via1.lef"), "--netlist", str(path))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "pa_wide_min_tracks = 2" in lines
+    assert lines[-2:] == ["lef_min_tracks = 1", "routed_min_tracks = 1"]
+
+
+def test_command_on_row_cells_and_another_block(tmp_path):
+    database = block(tmp_path, [("u1", "pa_two", 0, "FN")], {"a": [("u1", "A")]})
+    path = Path(netlist(tmp_path, "other_block"))
+    path.write_text(".subckt pa_wide A VDD VSS\n.ends\n" + path.read_text())
+    result = run(routed_config(tmp_path, database), "--tech", str(CASES / "pin_via1.lef"), "--netlist", str(path))
+    assert result.returncode != 0
+    assert "holds other_block besides the row cells, not exactly the routed block pa_case" in result.stderr
+    assert "min_tracks" not in result.stdout
+
+
 @pytest.mark.parametrize("problem", ["missing", "garbled", "other_block", "foreign_master", "no_routed"])
 def test_command_fails(tmp_path, problem):
     database = block(tmp_path, [("u1", "pa_wide", 0, "N")], {"a": [("u1", "A")]})
@@ -206,7 +227,7 @@ def test_command_fails(tmp_path, problem):
         config = case.config(tmp_path / "plain.toml", ["pa_wide"], str(tmp_path / "cells.lef"))
     result = run(config, "--tech", str(CASES / "pin_via1.lef"), "--netlist", netlist(tmp_path, name))
     message = {"missing": "none.odb not found", "garbled": "openroad could not read",
-               "other_block": "holds neither a row cell nor the routed block pa_case",
+               "other_block": "holds other_block besides the row cells, not exactly the routed block pa_case",
                "foreign_master": "uses pa_one, which", "no_routed": "has no [routed] table"}[problem]
     assert result.returncode != 0
     assert "routed_min_tracks" not in result.stdout and "lef_min_tracks" not in result.stdout

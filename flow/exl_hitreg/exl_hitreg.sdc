@@ -8,7 +8,7 @@ create_clock -name gate -period $clock_period [get_ports GATE]
 set_clock_uncertainty 0.1 [get_clocks gate]
 
 # INPUTS AND OUTPUTS
-set_input_delay 1.0 -clock gate [get_ports HIT*]
+set_input_delay 1.0 -clock gate [get_ports {HIT* VALID}]
 set_output_delay 1.0 -clock gate [all_outputs]
 set_input_transition 0.1 [all_inputs]
 set_load 0.005 [all_outputs]

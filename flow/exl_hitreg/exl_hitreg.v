@@ -1,15 +1,15 @@
 // Hit register of eight DICE latches and a status latch.
-module exl_hitreg (GATE, HIT, Q, OPENED_N, ID);
+module exl_hitreg (GATE, HIT, VALID, Q, VALID_N, ID);
   input GATE;
   input [7:0] HIT;
+  input VALID;      // event valid, held with the hits
   output [7:0] Q;
-  output OPENED_N;  // low once GATE has been high
-  output ID;        // block ID bit, 0
+  output VALID_N;   // held VALID, inverted
+  output [1:0] ID;  // block type, 2'b10
 
   wire gate_clock;
   wire [7:0] hit_held;
-  wire status_one;
-  wire status_opened;
+  wire valid_held;
 
   // CLOCK
   exl_buf_1 gate_buffer (.A(GATE), .X(gate_clock));
@@ -36,10 +36,10 @@ module exl_hitreg (GATE, HIT, Q, OPENED_N, ID);
   exl_buf_1 q_buffer_7 (.A(hit_held[7]), .X(Q[7]));
 
   // STATUS
-  exl_tiehi status_tie (.L_HI(status_one));
-  exl_dicelat_1 status_latch (.D(status_one), .GATE(gate_clock), .Q(status_opened));
-  exl_inv_1 status_inverter (.A(status_opened), .Y(OPENED_N));
+  exl_dicelat_1 status_latch (.D(VALID), .GATE(gate_clock), .Q(valid_held));
+  exl_inv_1 status_inverter (.A(valid_held), .Y(VALID_N));
 
   // BLOCK ID
-  exl_tielo id_tie (.L_LO(ID));
+  exl_tiehi id_tie_1 (.L_HI(ID[1]));
+  exl_tielo id_tie_0 (.L_LO(ID[0]));
 endmodule

@@ -9,7 +9,7 @@ bash scripts/setup.sh && make all
 make test
 ```
 
-The first command installs `make` and the Python packages (`requirements.txt`), checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract and the Verilog models into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. `.ci/run` does both, characterises both corners (`make liberty`, below), then runs the sign-off and prints the pending list and the time of each step.
+The first command installs `make` and the Python packages (`requirements.txt`), checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract and the Verilog models into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. The routed block is extracted too, so it runs the block flow first where `build/block` holds no result yet. `.ci/run` does both, with the block flow (`make block`, below) between them, characterises both corners (`make liberty`, below), then runs the sign-off and prints the pending list and the time of each step.
 
 Sign-off is the `signoff` command of the machine, which the project needs and does not contain:
 
@@ -180,15 +180,16 @@ python3 -m exlatch.characterize.compare_kit --netlist build/extracted/exl_dicela
 
 ## Routed block
 
-exl_hitreg is the first block built from the library. Eight DICE latches hold HIT while GATE is high, a status latch whose D is tied high records that GATE has opened, and a tie-low cell drives the block ID bit. GATE reaches the latches through an exl_buf_1, and the outputs leave through exl_buf_1 and exl_inv_1. The netlist `flow/exl_hitreg/exl_hitreg.v` is structural and written by hand, so yosys only copies it. In the full block a clock mux and a clock gate will take the place of `gate_buffer`, and eight QNU flip-flops will sit between HIT and the latches, which will become QNU latches.
+exl_hitreg is the first block built from the library. Eight DICE latches hold HIT while GATE is high, a status latch holds VALID with them, and a tie-high and a tie-low cell drive the two bits of the block's type. GATE reaches the latches through an exl_buf_1, and the outputs leave through exl_buf_1 and exl_inv_1. The netlist `flow/exl_hitreg/exl_hitreg.v` is structural and written by hand, so yosys only copies it. In the full block a clock mux and a clock gate will take the place of `gate_buffer`, and eight QNU flip-flops will sit between HIT and the latches, which will become QNU latches.
 
 | port | direction | function |
 |---|---|---|
 | GATE | in | latch clock, transparent while high |
 | HIT[7:0] | in | hit flags |
 | Q[7:0] | out | held flags |
-| OPENED_N | out | low once GATE has been high |
-| ID | out | block ID bit, 0 |
+| VALID | in | event valid, held with the hits |
+| VALID_N | out | held VALID, inverted |
+| ID[1:0] | out | block type, 2'b10 |
 
 The SDC puts a 5 ns clock on GATE, with 1 ns input and output delays.
 
