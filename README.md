@@ -99,6 +99,22 @@ python3 -m exlatch.pinaccess signoff/exlatch.toml --netlist build/extracted/exl_
 
 Note that the router stops looking for access points once a pin has enough of them (three on every pin of the first routed block), so the routed count of a pin can be lower than its LEF count.
 
+The routed block of commit aabd9c5 (`make block NUM_CORES=4`) gives `routed_min_tracks = 2` and `lef_min_tracks = 2`. The fewest tracks of each master pin over its instances:
+
+| master | pin | instances | tracks (routed) | tracks (LEF) |
+|---|---|---|---|---|
+| exl_buf_1 | A | 9 | 2 | 2 |
+| exl_buf_1 | X | 9 | 3 | 3 |
+| exl_dicelat_1 | D | 9 | 3 | 3 |
+| exl_dicelat_1 | GATE | 9 | 2 | 2 |
+| exl_dicelat_1 | Q | 9 | 3 | 2 |
+| exl_inv_1 | A | 1 | 2 | 2 |
+| exl_inv_1 | Y | 1 | 3 | 3 |
+| exl_tiehi | L_HI | 1 | 3 | 2 |
+| exl_tielo | L_LO | 1 | 2 | 2 |
+
+The router finds a third track on exl_dicelat_1's Q (x 10.56) and exl_tiehi's L_HI (x 0.96), where the LEF count finds no Via1 that meets its rules. We have not looked into which via the router takes there.
+
 ## Characterisation
 
 `exlatch/characterize/` characterises every cell of the library in ngspice on the netlist that `signoff extract` writes, so the tables and signoff's `arcs` check simulate the same parasitics. It follows the kit's Liberty conventions: delays from 50 % to 50 %, slews from 20 % to 80 %, a straight input ramp, times in ns, capacitances in pF, energies in pJ and leakage in pW. Tables have 5 input slews (0.01 to 1 ns) by 5 loads (0.5 to 60 fF), and constraint tables 5 D slews by 5 GATE slews. Each ngspice run holds 10 instances of the cell with their own sources and supply, one thread each, and the runs of a step are spread over `JOBS` workers. The grouping into runs does not depend on `JOBS`, so the tables do not either.
@@ -217,7 +233,7 @@ We set up the flow as follows:
 - `make block` also writes `build/netlist/exl_hitreg.spice` with `exlatch/blocknetlist.py`. Its source is the flow's final netlist `6_final.v` rather than `exl_hitreg.v`, because it holds whatever the flow placed. It leaves out the tap and fill cells, which hold no devices.
 - The flow's own `make lvs` is not used. signoff judges the block in its `routed` check (final ODB and GDS) and as the block cell exl_hitreg in drc, lvs, pex and original.
 
-The results of `make block NUM_CORES=4` with the Liberty of commit 6ba8bcd:
+The results of `make block NUM_CORES=4` at commit aabd9c5:
 
 | master | instances |
 |---|---|
@@ -227,7 +243,7 @@ The results of `make block NUM_CORES=4` with the Liberty of commit 6ba8bcd:
 | exl_tiehi | 1 |
 | exl_tielo | 1 |
 | exl_tap_1 | 20 |
-| exl_fill_8, _4, _2, _1 | 33, 14, 19, 17 |
+| exl_fill_8, _4, _2, _1 | 33, 15, 19, 13 |
 
 | figure | value |
 |---|---|
@@ -236,11 +252,11 @@ The results of `make block NUM_CORES=4` with the Liberty of commit 6ba8bcd:
 | cell area, without taps and fill | 1135.8 um² (44 % of the core, 47 % with the taps) |
 | routing | 0 violations after detailed routing |
 | timing at the typical corner | no setup or hold violation, 0.9 ns borrowed by the latches on the worst path |
-| run time, as `.ci/run` prints it | 39 to 42 s wall, 0.70 to 0.74 CPU-minutes (two runs) |
+| run time, as `.ci/run` prints it | 39 to 48 s wall, 0.70 to 0.85 CPU-minutes (three runs on 8 cores, before this commit's netlist change) |
 
 The requested utilisation is 35 %, but the core's lower edge snaps from 2.4 um to the first row boundary at 7.56 um, so only 6 rows fit and the effective figure is 44 %.
 
-Note that signoff's `routed` check passes its DRC, LVS and every "uses" item, and fails only on the row `exlatch:routed` that is still in `signoff/pending`.
+signoff's `routed` check passes with DRC, LVS (276 devices) and every row cell in use. The `logic` check simulates the extracted block against `build/netlist/exl_hitreg.v`, the hand-written netlist after the models of its cells. Q[7:0] and VALID_N agree at both corners. ID[1:0] are constants, which that check cannot judge, so `tests/test_hitreg.py` checks their levels on the extracted block, and the item stays in `signoff/pending`.
 
 ## Files
 
