@@ -336,7 +336,10 @@ def test_wrong_pin_fails(tmp_path):
         combinational.bench(INVERTER, path, CORNER, tmp_path)
 
 
-def test_buffer_netlist_for_the_inverter_fails(tmp_path):
+def test_buffer_netlist_for_the_inverter_fails(tmp_path, monkeypatch):
+    # One table point shows the output going the wrong way, at a twenty-fifth of the cost.
+    monkeypatch.setattr(combinational, "SLEWS", [latch.PIN_SLEW])
+    monkeypatch.setattr(combinational, "LOADS", [latch.CONSTRAINT_LOAD])
     path = changed(tmp_path, CASES / "exl_buf_1.spice", ("exl_buf_1", "exl_inv_1"), (" X ", " Y "))
     bench = combinational.bench(INVERTER, path, CORNER, tmp_path)
     with pytest.raises(CharacterizationError, match="Y is at .* with A = 0, not at the rail of 1"):

@@ -256,7 +256,7 @@ The results of `make block NUM_CORES=4` at commit aabd9c5:
 
 The requested utilisation is 35 %, but the core's lower edge snaps from 2.4 um to the first row boundary at 7.56 um, so only 6 rows fit and the effective figure is 44 %.
 
-signoff's `routed` check passes with DRC, LVS (276 devices) and every row cell in use. The `logic` check simulates the extracted block against `build/netlist/exl_hitreg.v`, the hand-written netlist after the models of its cells. Q[7:0] and VALID_N agree at both corners. ID[1:0] are constants, which that check cannot judge, so `tests/test_hitreg.py` checks their levels on the extracted block, and the item stays in `signoff/pending`.
+signoff's `routed` check passes with DRC, LVS (276 devices) and every row cell in use. The `logic` check simulates the extracted block against `build/netlist/exl_hitreg.v`, the hand-written netlist after the models of its cells. It runs the 18 vectors of the block's `[[cell]]` entry, in which every bit is written 0 and 1 and held while its input is the opposite, and the patterns (0x55, 0xAA, 0x33, 0xCC, 0x0F, 0xF0) tell every two bits apart. Q[7:0] and VALID_N agree at both corners. With HIT[0] and HIT[2] swapped in a scratch copy of the model, Q[0] and Q[2] failed at both corners. The check's own sample of 300 vectors took 473 s of the sign-off, and these take about 20 s. ID[1:0] are constants, which that check cannot judge, so `tests/test_hitreg.py` checks their levels on the extracted block, and the item stays in `signoff/pending`.
 
 ## Files
 
