@@ -252,7 +252,7 @@ The results of `make block NUM_CORES=4` at commit aabd9c5:
 | cell area, without taps and fill | 1135.8 um² (44 % of the core, 47 % with the taps) |
 | routing | 0 violations after detailed routing |
 | timing at the typical corner | no setup or hold violation, 0.9 ns borrowed by the latches on the worst path |
-| run time, as `.ci/run` prints it | 39 to 48 s wall, 0.70 to 0.85 CPU-minutes (three runs on 8 cores, before this commit's netlist change) |
+| run time, as `.ci/run` prints it | 52 s wall, 0.90 CPU-minutes (clean-clone `.ci/run` of d3c69d6 on 8 cores, `NUM_CORES=4`) |
 
 The requested utilisation is 35 %, but the core's lower edge snaps from 2.4 um to the first row boundary at 7.56 um, so only 6 rows fit and the effective figure is 44 %.
 
