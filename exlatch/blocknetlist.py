@@ -241,7 +241,7 @@ def spice(module, pins, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m exlatch.blocknetlist")
     parser.add_argument("verilog")
     parser.add_argument("cells", nargs="+", help="SPICE netlists of the cells")
     parser.add_argument("-o", "--output", required=True)
