@@ -1,4 +1,6 @@
-# Inner rows get an exl_tap_1 every 19.2 um (twice the distance given), the first at most 19.2 um
-# from the row's start, and the rows at the core's edge one every 9.6 um. No Activ is then more
-# than 19.2 um from a tap in its own row, inside the 20 um of the kit's latch-up rules LU.a and LU.b.
-tapcell -tapcell_master exl_tap_1 -tap_prefix TAP_ -distance 9.6
+# Every cell of the library carries its own tap bands under both rails, so the kit's latch-up
+# rules LU.a and LU.b (20 um) hold inside each cell wherever it sits, and a tap grid would only
+# cut the rows into gaps that no wide cell fits (a grid every 19.2 um barred any cell wider than
+# 18.72 um). So no taps are placed inside a row. exl_tap_1 closes both ends of every row, so each
+# row starts and ends on a tap cell whatever the placer and the filler put beside it.
+tapcell -endcap_master exl_tap_1 -endcap_prefix ENDCAP_
