@@ -100,6 +100,8 @@ platform: $(PLATFORM_DIR)/config.mk
 
 $(PLATFORM_DIR)/config.mk: $(PLATFORM_SOURCES) $(ROW_CELLS:%=lef/%.lef) lef/exlatch_site.lef $(wildcard lib/*.lib) \
 		$(ROW_CELLS:%=build/gds/%.gds)
+	@test -f "$(KIT_PLATFORM)/setRC.tcl" || { echo "FLOW_HOME ('$(FLOW_HOME)') holds no flow with platforms/ihp-sg13g2;" \
+		"run scripts/setup.sh to check the tools"; exit 1; }
 	rm -rf $(PLATFORM_DIR)
 	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/lib $(PLATFORM_DIR)/gds
 	cp $(KIT_TECH_LEF) $(PLATFORM_DIR)/lef/
@@ -116,7 +118,8 @@ $(PLATFORM_DIR)/config.mk: $(PLATFORM_SOURCES) $(ROW_CELLS:%=lef/%.lef) lef/exla
 
 # ROUTED BLOCK
 # ORFS runs from its own Makefile with every result under build/block.
-NUM_CORES ?= $(shell nproc)
+# The flow takes 4 cores, or every core of a smaller machine, unless NUM_CORES is given.
+NUM_CORES ?= $(shell n=$$(nproc); echo $$((n < 4 ? n : 4)))
 OR_SEED ?= 1
 BLOCK_HOME := $(CURDIR)/build/block
 BLOCK_RESULTS := build/block/results/exlatch/exl_hitreg/base
@@ -132,6 +135,7 @@ block: platform $(ROW_CELLS:%=build/netlist/%.spice)
 
 # A clone that has not run the flow yet gets it here, for the block's extraction.
 $(BLOCK_RESULTS)/6_final.gds:
+	@echo "build/block holds no routed exl_hitreg, so the block flow runs first (make block NUM_CORES=$(NUM_CORES))"
 	$(MAKE) block
 
 build/extracted/exl_hitreg.spice: $(BLOCK_RESULTS)/6_final.gds build/netlist/exl_hitreg.spice signoff/exlatch.toml
