@@ -112,6 +112,43 @@ def test_search_stops_within_its_resolution():
     assert search.steps_needed(0, 1000 * PS, PS) == 10
 
 
+def test_search_reports_the_bracket_and_every_step():
+    reports = []
+    search.least_passing(["a", "b", "c"], 0, 1000 * PS, threshold_evaluator({"a": 1.5 * PS, "b": 500.4 * PS,
+                                                                             "c": 999 * PS}),
+                         PS, lambda *report: reports.append(report))
+    assert reports == [(0, 10, 6)] + [(step, 10, 3) for step in range(1, 11)]
+
+
+@pytest.mark.parametrize("title, bracket, steps, cases", [("hold", latch.HOLD_BRACKET, 11, 50),
+                                                           ("setup", latch.SETUP_BRACKET, 12, 50),
+                                                           ("width", latch.WIDTH_BRACKET, 11, 10)])
+def test_progress_lines_of_each_search(monkeypatch, tmp_path, title, bracket, steps, cases):
+    # The searches run on their own keys and brackets, with a pass threshold per key in place of ngspice.
+    searched = latch._search
+
+    def threshold_search(bench, title, keys, bracket, build, judge, progress=None):
+        thresholds = {key: bracket[0] + (position + 1) * 7.3 * PS for position, key in enumerate(keys)}
+        fake = SimpleNamespace(run=lambda title, trials, step: trials)
+        return searched(fake, title, keys, bracket, lambda index, key, value: (key, value),
+                        lambda key, value, trial: value >= thresholds[key], progress)
+
+    delays = {"rise_delay": numpy.zeros((5, 5)), "fall_delay": numpy.zeros((5, 5))}
+    monkeypatch.setattr(latch, "bench", lambda *arguments: SimpleNamespace(vdd=VDD))
+    for name, result in (("data_tables", delays), ("enable_tables", {}), ("passive", {}), ("leakage", {})):
+        monkeypatch.setattr(latch, name, lambda *arguments, result=result: result)
+    monkeypatch.setattr(latch, "_search", threshold_search)
+    lines = []
+    characterize.characterize_latch(CELL, 90.72, tmp_path / "none.spice", CORNER, tmp_path, 1, ngspice.PDK,
+                                    lines.append)
+
+    assert search.steps_needed(*bracket, latch.RESOLUTION) == steps
+    prefix = f"{CELL} {CORNER}: {title} "
+    found = [line for line in lines if line.startswith(prefix) and " in " not in line]
+    assert found == [f"{prefix}bracket, {2 * cases} cases"] + [f"{prefix}step {step} of {steps}, {cases} cases"
+                                                               for step in range(1, steps + 1)]
+
+
 # SETUP JUDGE AND THE BYPASS WINDOW
 
 def synthetic_wave(arrive, q_at, nodes_right):

@@ -31,9 +31,12 @@ def characterize_latch(cell, area, netlist, corner, root, jobs, pdk, log):
     bench = latches.bench(latch, netlist, corner, root, jobs, pdk)
     steps = {}
 
-    def step(name, function, *arguments):
+    def report(text):
+        log(f"{cell} {corner}: {text}")
+
+    def step(name, function, *arguments, **options):
         start = time.time()
-        steps[name] = function(bench, latch, *arguments)
+        steps[name] = function(bench, latch, *arguments, **options)
         log(f"{cell} {corner}: {name} in {time.time() - start:.0f} s")
         return steps[name]
 
@@ -41,12 +44,12 @@ def characterize_latch(cell, area, netlist, corner, root, jobs, pdk, log):
     step("enable", latches.enable_tables)
     step("passive", latches.passive)
     step("leakage", latches.leakage)
-    holds = step("hold", latches.hold)
+    holds = step("hold", latches.hold, progress=report)
     constraint_load = latches.LOADS.index(latches.CONSTRAINT_LOAD)
     delays = {(i, rising): data["rise_delay" if rising else "fall_delay"][i, constraint_load]
               for i in range(len(latches.SLEWS)) for rising in (True, False)}
-    step("setup", latches.setup, holds, delays)
-    step("width", latches.width)
+    step("setup", latches.setup, holds, delays, progress=report)
+    step("width", latches.width, progress=report)
     return liberty.LatchResults(cell, area, bench.vdd, latch, **steps)
 
 

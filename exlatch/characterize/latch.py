@@ -236,15 +236,22 @@ def _wrong_nets(bench, latch, wave, stored, moment):
 
 # CONSTRAINTS
 
-def _search(bench, title, keys, bracket, build, judge):
-    """Least passing value for each key; build(index, key, value) gives a case, judge(key, value, wave) a bool."""
+def _search(bench, title, keys, bracket, build, judge, progress=None):
+    """Least passing value for each key; build(index, key, value) gives a case, judge(key, value, wave) a bool.
+
+    progress, if given, takes one line of text before each run of the search.
+    """
     def evaluate(trials):
         cases = [build(index, key, value) for index, (key, value) in enumerate(trials)]
         results = bench.run(title, cases, SEARCH_STEP)
         return [judge(key, value, wave) for (key, value), wave in zip(trials, results)]
 
+    def report(step, steps, count):
+        stage = "bracket" if step == 0 else f"step {step} of {steps}"
+        progress(f"{title} {stage}, {count} cases")
+
     try:
-        return search.least_passing(keys, *bracket, evaluate, RESOLUTION)
+        return search.least_passing(keys, *bracket, evaluate, RESOLUTION, None if progress is None else report)
     except search.SearchError as error:
         raise CharacterizationError(f"{title}: {error}") from None
 
@@ -260,7 +267,7 @@ def _close(key, value, sign):
     return LEAD + max(enable_ramp / 2, data_ramp / 2 + sign * value)
 
 
-def hold(bench, latch):
+def hold(bench, latch, progress=None):
     """Least time after GATE falls at which D may move, by D slew, GATE slew and D's edge."""
     def build(index, key, value):
         i, j, rising = key
@@ -274,7 +281,7 @@ def hold(bench, latch):
         stored = not key[2]
         return hold_passes(bench, latch, wave, stored, _close(key, value, -1) + JUDGE_AFTER)
 
-    return _search(bench, "hold", constraint_keys(), HOLD_BRACKET, build, judge)
+    return _search(bench, "hold", constraint_keys(), HOLD_BRACKET, build, judge, progress)
 
 
 def hold_passes(bench, latch, wave, stored, judge_at):
@@ -283,7 +290,7 @@ def hold_passes(bench, latch, wave, stored, judge_at):
     return moved is None and not _wrong_nets(bench, latch, wave, stored, judge_at)
 
 
-def setup(bench, latch, holds, delays):
+def setup(bench, latch, holds, delays, progress=None):
     """Least time before GATE falls at which D may arrive, by D slew, GATE slew and D's edge.
 
     D moves back once GATE has reached its low rail, HOLD_MARGIN later, and never before the hold
@@ -307,7 +314,7 @@ def setup(bench, latch, holds, delays):
         _, arrive, _, judge_at = timing(key, value)
         return setup_passes(bench, latch, wave, rising, arrive, delays[(i, rising)], judge_at)
 
-    return _search(bench, "setup", constraint_keys(), SETUP_BRACKET, build, judge)
+    return _search(bench, "setup", constraint_keys(), SETUP_BRACKET, build, judge, progress)
 
 
 def setup_timing(key, value, hold):
@@ -332,7 +339,7 @@ def setup_passes(bench, latch, wave, stored, arrive, delay, judge_at):
 
 # PULSE WIDTH
 
-def width(bench, latch):
+def width(bench, latch, progress=None):
     """Least GATE high pulse, 50 % to 50 %, that writes D, by GATE slew and the value written."""
     data_ramp = stimulus.ramp_time(PIN_SLEW)
 
@@ -355,4 +362,4 @@ def width(bench, latch):
         return not _wrong_nets(bench, latch, wave, key[1], timing(key[0], value)[3])
 
     keys = [(i, written) for i in range(len(SLEWS)) for written in (True, False)]
-    return _search(bench, "width", keys, WIDTH_BRACKET, build, judge)
+    return _search(bench, "width", keys, WIDTH_BRACKET, build, judge, progress)
