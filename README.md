@@ -9,7 +9,7 @@ bash scripts/setup.sh && make all
 make test
 ```
 
-The first command installs `make` and the Python packages (`requirements.txt`), checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract and the Verilog models into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. The routed block is extracted too, so it runs the block flow first where `build/block` holds no result yet. `.ci/run` does both, with the block flow (`make block`, below) between them, characterises both corners (`make liberty`, below), then runs the sign-off and prints the pending list and the time of each step.
+The first command installs `make` and the Python packages (`requirements.txt`), checks that the EDA tools and the PDK are on the machine, and builds every layout, netlist and LEF abstract and the Verilog models into `build/`. The second extracts the layouts with `signoff extract` and runs the unit tests, some of which simulate the extracted netlists. The routed block is extracted too, so where `build/block` holds no result yet it says so in one line and runs the block flow first. The block flow takes `NUM_CORES` cores, 4 unless given (or every core of a smaller machine), whether `make block` or `make test` starts it. `.ci/run` does both, with the block flow (`make block`, below) between them, characterises both corners (`make liberty`, below), then runs the sign-off and prints the pending list and the time of each step.
 
 Sign-off is the `signoff` command of the machine, which the project needs and does not contain:
 
@@ -99,7 +99,7 @@ python3 -m exlatch.pinaccess signoff/exlatch.toml --netlist build/extracted/exl_
 
 Note that the router stops looking for access points once a pin has enough of them (three on every pin of the first routed block), so the routed count of a pin can be lower than its LEF count.
 
-The routed block of commit aabd9c5 (`make block NUM_CORES=4`) gives `routed_min_tracks = 2` and `lef_min_tracks = 2`. The fewest tracks of each master pin over its instances:
+The routed block of commit 1d30ab1 (`make block NUM_CORES=4`) gives the same table as that of commit aabd9c5, before the tap rule changed. It gives `routed_min_tracks = 2` and `lef_min_tracks = 2`. The fewest tracks of each master pin over its instances:
 
 | master | pin | instances | tracks (routed) | tracks (LEF) |
 |---|---|---|---|---|
@@ -128,16 +128,18 @@ make update-models           # copies them to lib/ and writes verilog/ from the 
 |---|---|
 | delay, slew, internal energy | D to Q with GATE high, and GATE rising to Q with D set while GATE was low. Energy is drawn from the cell's own supply, less leakage and, on a rising Q, the load's CV² |
 | setup, hold | bisection to 1 ps of D against the falling GATE, at a load of 5.5 fF |
-| minimum pulse width | bisection of a GATE high pulse that writes D, the larger of writing 0 and 1 |
+| minimum pulse width | bisection of a GATE high pulse that writes D, the larger of writing 0 and 1, at a load of 5.5 fF |
 | pin capacitance | charge from the pin's source over the swing, at 0.1 ns |
 | input energy | D moving while GATE is low, and GATE moving with D equal to Q, each state in its own `when` group |
 | leakage | supply power at the operating point of each of the six states, the state held by node sets on Q and n0 to n3 |
 
 A setup point passes only if Q reaches the new value within 110 % of the unconstrained D to Q delay, and Q and all four DICE nodes are within 10 % of their rails 1 ns after D has moved back to its old value. D moves back 100 ps after GATE reaches its low rail, and never before the hold time, so a point cannot pass on D still being right after the latch closed. A hold point passes if Q never crosses VDD/2 and the same nodes are right 1 ns after the closing edge. Setup and hold are each found with the other side held, as the kit's are, so a D pulse that meets both only at their limits is not simulated. The storage nets of each latch are listed in `exlatch/characterize/latch.py`.
 
+The characteriser prints a line to stderr before every run of the setup, hold and pulse width searches, such as `exl_dicelat_1 typ_1p20V_25C: setup step 3 of 12, 50 cases`. The first line of each search is its bracket, with twice the cases of a step. The pulse width search has 10 cases a step.
+
 The inverter, the buffer and the tie cells are listed by kind in `exlatch/characterize/combinational.py`. A cell that is in no list and is neither a tap nor a fill cell stops the characteriser. In each instance of exl_inv_1 or exl_buf_1, A rises once and falls once, and each edge of the output gives the delay, slew and energy tables of the A arc (negative unate for the inverter, positive for the buffer). These runs take a maximum step of 1 ps, because the inverter's delays at the smaller loads are only tens of picoseconds. The A capacitance is the charge from A's source over the swing at 0.1 ns and 5.5 fF, so it includes the Miller charge of the switching output. Leakage is taken at the operating point with A low and with A high (`when` "!A" and "A"). Every edge of A moves the output, so A has no internal power of its own, as in the kit's sg13g2_inv_1 and sg13g2_buf_1. The tie cells carry their constant function and the leakage of their operating point, as the kit's sg13g2_tiehi and sg13g2_tielo do. An output that is more than 10 % off its rail at an operating point stops the run.
 
-exl_inv_1 and exl_buf_1 at a 0.1 ns input slew and a 5.5 fF load, from the committed Liberty files:
+exl_inv_1 and exl_buf_1 at a 0.1 ns input slew and a 5.5 fF load, from the committed Liberty files (`make liberty JOBS=4` and `make update-models` at commit 6ba8bcd, the last change to `lib/`):
 
 | figure | exl_inv_1 typ | exl_inv_1 slow | exl_buf_1 typ | exl_buf_1 slow |
 |---|---|---|---|---|
@@ -146,7 +148,7 @@ exl_inv_1 and exl_buf_1 at a 0.1 ns input slew and a 5.5 fF load, from the commi
 | A capacitance (fF) | 3.40 | 3.28 | 2.61 | 2.53 |
 | mean leakage (pW) | 45.8 | 301 | 89.2 | 500 |
 
-The tie cells leak 14.3 pW (exl_tiehi) and 17.5 pW (exl_tielo) at the typical corner. The four cells take 0.5 CPU-minutes of ngspice at each corner.
+The tie cells leak 14.3 pW (exl_tiehi) and 17.5 pW (exl_tielo) at the typical corner. The four cells take 0.48 CPU-minutes of ngspice at each corner (the characteriser of commit 91cbc74 on a configuration that lists only them, one job).
 
 The Verilog models (`verilog/CELL.v`) are written by `exlatch/characterize/verilog.py` from the committed typical Liberty. Each `specify` figure is the table entry nearest to a 0.1 ns slew and a 5 fF load. The tap and fill cells are listed with area, `dont_use` and `dont_touch`, as the kit lists its fill cells, and their models are empty modules.
 
@@ -227,13 +229,15 @@ runs OpenROAD-flow-scripts (`$FLOW_HOME`) to its final stage with `OR_SEED=1`, a
 We set up the flow as follows:
 
 - The power grid has Metal1 followpins on the rails, and Metal4 and Metal5 straps 1.2 um wide (every 19.2 um and 15.12 um). The Metal5 straps are the block's VDD and VSS pins. Signal pins are on Metal2 and Metal3.
-- exl_tap_1 is placed by `tapcell -distance 9.6`. Inner rows get a tap every 19.2 um and the edge rows one every 9.6 um, so no Activ is more than 19.2 um from a tap in its own row. The kit's latch-up rules LU.a and LU.b allow 20 um. Every cell also has tap bands under both rails.
+- The tap script places exl_tap_1 at both ends of every row and nowhere else. Every cell ties its own wells through the tap bands under both rails, so the kit's latch-up rules LU.a and LU.b (20 um) hold inside each cell wherever it is placed, and a grid of taps would only cut the rows into gaps. The former grid (a tap every 19.2 um in the inner rows and every 9.6 um in the edge rows) barred every cell wider than 9.12 um from the edge rows and every cell wider than 18.72 um from the block.
 - The flow keeps the netlist as written. `keep_netlist.tcl` connects the supplies and then marks every instance and signal net dont_touch before the floorplan (global_connect skips dont_touch instances), and CTS skips GATE. Tie fanout repair, port buffering and timing repair are off.
 - The core utilisation leaves gaps of every size in the rows, so all four fill widths are placed. The final step writes the count of each master to `build/block/reports/exlatch/exl_hitreg/base/6_masters.rpt`.
 - `make block` also writes `build/netlist/exl_hitreg.spice` with `exlatch/blocknetlist.py`. Its source is the flow's final netlist `6_final.v` rather than `exl_hitreg.v`, because it holds whatever the flow placed. It leaves out the tap and fill cells, which hold no devices.
 - The flow's own `make lvs` is not used. signoff judges the block in its `routed` check (final ODB and GDS) and as the block cell exl_hitreg in drc, lvs, pex and original.
 
-The results of `make block NUM_CORES=4` at commit aabd9c5:
+`tests/test_tapcell.py` runs the platform's floorplan, tracks and tap script in OpenROAD on three rows of 140 sites (67.2 um) and places test-only cells of 130, 138 and 139 sites (62.40 to 66.72 um, in `tests/cases/wide_cells.lef`) with `detailed_placement`. With the tap script the 130- and 138-site cells fit in every row, and the 139-site cell, one site more than the row leaves between its end taps, fits in none. With the former grid (`tests/cases/tapcell_grid.tcl`) the 130-site cell fits in no row, and exl_dicelat_1 is moved out of the edge row.
+
+The results of `make block NUM_CORES=4` at commit 1d30ab1:
 
 | master | instances |
 |---|---|
@@ -242,21 +246,65 @@ The results of `make block NUM_CORES=4` at commit aabd9c5:
 | exl_inv_1 | 1 |
 | exl_tiehi | 1 |
 | exl_tielo | 1 |
-| exl_tap_1 | 20 |
-| exl_fill_8, _4, _2, _1 | 33, 15, 19, 13 |
+| exl_tap_1 | 12 |
+| exl_fill_8, _4, _2, _1 | 40, 10, 6, 11 |
 
 | figure | value |
 |---|---|
 | die | 61.765 x 61.765 um (3814.9 um²) |
 | core | 56.64 x 45.36 um in 6 rows (2569.2 um²) |
-| cell area, without taps and fill | 1135.8 um² (44 % of the core, 47 % with the taps) |
+| cell area, without taps and fill | 1135.8 um² (44 % of the core, 46 % with the taps) |
 | routing | 0 violations after detailed routing |
 | timing at the typical corner | no setup or hold violation, 0.9 ns borrowed by the latches on the worst path |
 | run time, as `.ci/run` prints it | 52 s wall, 0.90 CPU-minutes (clean-clone `.ci/run` of d3c69d6 on 8 cores, `NUM_CORES=4`) |
 
-The requested utilisation is 35 %, but the core's lower edge snaps from 2.4 um to the first row boundary at 7.56 um, so only 6 rows fit and the effective figure is 44 %.
+The requested utilisation is 35 %, but the core's lower edge snaps from 2.4 um to the first row boundary at 7.56 um, so only 6 rows fit and the effective figure is 44 %. The former tap grid placed 20 taps in the same block (47 % of the core with the taps, commit aabd9c5), and the end taps are 12, two for each of the 6 rows.
 
 signoff's `routed` check passes with DRC, LVS (276 devices) and every row cell in use. The `logic` check simulates the extracted block against `build/netlist/exl_hitreg.v`, the hand-written netlist after the models of its cells. It runs the 18 vectors of the block's `[[cell]]` entry, in which every bit is written 0 and 1 and held while its input is the opposite, and the patterns (0x55, 0xAA, 0x33, 0xCC, 0x0F, 0xF0) tell every two bits apart. Q[7:0] and VALID_N agree at both corners. With HIT[0] and HIT[2] swapped in a scratch copy of the model, Q[0] and Q[2] failed at both corners. The check's own sample of 300 vectors took 473 s of the sign-off, and these take about 20 s. ID[1:0] are constants, which that check cannot judge, so `tests/test_hitreg.py` checks their levels on the extracted block, and the item stays in `signoff/pending`.
+
+## Placing the cells in a design of your own
+
+A design of your own is placed and routed by OpenROAD-flow-scripts on the same platform folder as exl_hitreg. `scripts/setup.sh` checks that `FLOW_HOME` is the flow's folder and `PDK_ROOT` holds the kit, and
+
+```
+make platform
+```
+
+writes the platform to `build/platform/exlatch/` from the committed LEF, Liberty and tracks and the built layouts. The flow is then run from its own Makefile, with every result under a work folder of yours:
+
+```
+mkdir -p WORK
+make -C WORK -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/config.mk \
+    PLATFORM_DIR=$PWD/build/platform/exlatch WORK_HOME=$PWD/WORK finish
+```
+
+A design's `config.mk` needs little more than its netlist and constraints:
+
+```
+export DESIGN_NAME = user_regs
+export PLATFORM = exlatch
+export SYNTH_NETLIST_FILES = $(DESIGN_DIR)/user_regs.v
+export SDC_FILE = $(DESIGN_DIR)/user_regs.sdc
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.50
+```
+
+| variable | value |
+|---|---|
+| `PLATFORM` | `exlatch` |
+| `PLATFORM_DIR` | the absolute path of `build/platform/exlatch`, because the platform is not in the flow's own tree |
+| `SYNTH_NETLIST_FILES` | a structural netlist of our cells, which yosys only copies |
+| `SDC_FILE` | the design's constraints, timed against the typical Liberty |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | as for any platform |
+
+The platform sets the rest. The flow's tie fanout repair takes exl_tiehi and exl_tielo, so a netlist gives its constants through tie cells. Port buffering, clock tree synthesis and timing repair take exl_buf_1, filler takes the four fill cells, and the tap script closes every row with exl_tap_1. These steps can stay on. A scratch design of four exl_dicelat_1, three exl_buf_1 and two exl_inv_1 with port buffering and clock tree synthesis on routed with no violation at 35 % requested utilisation on the platform of commit 1d30ab1, and the flow added nine exl_buf_1. With the former tap grid the same design stopped in detailed placement (DPL-0036). That design is not in the repository.
+
+The flow cannot yet do the following:
+
+- Synthesise RTL. The library has no two-input logic cell and no flip-flop, so yosys has nothing to map logic onto, and the platform names no latch map. The design must be a structural netlist.
+- Repair antennas. There is no antenna diode among the cells, so the platform turns antenna repair off, and a design with long nets must be checked against the flow's own antenna report.
+- Time at the slow corner. The platform holds the typical Liberty only, and `lib/exlatch_slow_1p08V_125C.lib` is for timing outside the flow.
+- Choose a drive strength. Every cell has drive strength 1.
 
 ## Files
 
