@@ -100,8 +100,6 @@ platform: $(PLATFORM_DIR)/config.mk
 
 $(PLATFORM_DIR)/config.mk: $(PLATFORM_SOURCES) $(ROW_CELLS:%=lef/%.lef) lef/exlatch_site.lef $(wildcard lib/*.lib) \
 		$(ROW_CELLS:%=build/gds/%.gds)
-	@test -f "$(KIT_PLATFORM)/setRC.tcl" || { echo "FLOW_HOME ('$(FLOW_HOME)') holds no flow with platforms/ihp-sg13g2;" \
-		"run scripts/setup.sh to check the tools"; exit 1; }
 	rm -rf $(PLATFORM_DIR)
 	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/lib $(PLATFORM_DIR)/gds
 	cp $(KIT_TECH_LEF) $(PLATFORM_DIR)/lef/

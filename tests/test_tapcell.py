@@ -12,7 +12,6 @@ RULE = ROOT / "flow" / "platform" / "tapcell.tcl"
 GRID_RULE = CASES / "tapcell_grid.tcl"
 SITE = 480                      # database units
 ROWS = 3
-ROW_START, ROW_END = 2400, 69600
 
 
 def place(tmp_path, rule, cells):
@@ -62,10 +61,11 @@ def test_rule_closes_both_ends_of_every_row_with_one_tap(tmp_path):
 
 
 def test_rule_leaves_the_row_less_its_two_end_taps(tmp_path):
-    result, _, instances = place(tmp_path, RULE, one_a_row("exl_wide_138"))
-    assert (ROW_END - ROW_START) // SITE - 2 == 138
+    result, rows, instances = place(tmp_path, RULE, one_a_row("exl_wide_138"))
+    assert {(end - start) // SITE - 2 for start, _, end in rows} == {138}
     assert result == "placed"
-    assert {x for master, x, _, _ in instances.values() if master == "exl_wide_138"} == {ROW_START + SITE}
+    starts = {start + SITE for start, _, _ in rows}
+    assert {x for master, x, _, _ in instances.values() if master == "exl_wide_138"} == starts
 
 
 def test_rule_refuses_a_cell_one_site_wider_than_the_row_leaves(tmp_path):
