@@ -76,7 +76,21 @@ class Assembly:
 
     def gate(self, x, width_n, width_p, nets_n, nets_p, length=0.13):
         """A transmission gate: NMOS and PMOS on the same two diffusion columns."""
-        for plan, nets in zip(self.place("TransmissionGate", x, w_n=width_n, w_p=width_p, l=length), (nets_n, nets_p)):
+        return self._pair("TransmissionGate", x, nets_n, nets_p, w_n=width_n, w_p=width_p, l=length)
+
+    def celement(self, x, width_n, width_p, nets_n, nets_p, length=0.13):
+        """A C-element: two-device NMOS and PMOS stacks on rail, inner and output columns."""
+        return self._pair("CElement", x, nets_n, nets_p, w_n=width_n, w_p=width_p, l=length)
+
+    def clocked_inverter(self, x, inputs, width_n, width_p, nets_n, nets_p, length=0.13):
+        """A clocked inverter: data gates from the rail column, the clock gate beside the output column."""
+        if nets_n[-2:-1] and nets_n[-2:-1] == nets_p[-2:-1]:
+            raise LayoutError(f"{self.name}: the clocked inverter at {x} um has {nets_n[-2]} on both gates beside its "
+                              f"output, where the clock and its complement belong")
+        return self._pair("ClockedInverter", x, nets_n, nets_p, inputs=inputs, w_n=width_n, w_p=width_p, l=length)
+
+    def _pair(self, pcell, x, nets_n, nets_p, **parameters):
+        for plan, nets in zip(self.place(pcell, x, **parameters), (nets_n, nets_p)):
             columns = self._register(plan, x, nets)
         return columns
 
@@ -91,23 +105,28 @@ class Assembly:
         diffusion = [round(x + column, 3) for column in plan.columns]
         positions = []
         for index, column in enumerate(diffusion):
-            positions.append(("diffusion", column, nets[2 * index], None))
+            positions.append(("diffusion", column, nets[2 * index], plan.contacts[index]))
             if index < len(plan.lengths):
                 positions.append(("gate", round(x + plan.centres[index], 3), nets[2 * index + 1], plan.lengths[index]))
         if diffusion[0] - EDGE_MARGIN < -1e-9 or diffusion[-1] + EDGE_MARGIN > self.width + 1e-9:
             raise LayoutError(f"{self.name}: devices from {diffusion[0]} to {diffusion[-1]} um are too near a side edge")
-        for role, column, net, length in positions:
+        for role, column, net, detail in positions:
             record = self.records.setdefault(nanometres(column), {"x": column, "role": role})
             if record["role"] != role:
                 raise LayoutError(f"{self.name}: {column} um is both a diffusion and a gate column")
             if kind in record and record[kind]["net"] != net:
                 raise LayoutError(f"{self.name}: {column} um {kind} side holds {record[kind]['net']} and {net}")
             side = {"net": net, "activ": (plan.bottom, plan.top)}
-            if role == "diffusion":
+            if role == "gate":
+                side["length"] = detail
+            elif detail:
+                side["contacted"] = True
                 side["strap"] = draw.strap_extent(kind, plan.rows)
                 side["via"] = plan.rows[-1] if kind == "n" else plan.rows[0]
+            elif net in RAILS:
+                raise LayoutError(f"{self.name}: the uncontacted column at {column} um cannot reach {net}")
             else:
-                side["length"] = length
+                side["contacted"] = False
             record[kind] = side
         return diffusion
 
@@ -143,6 +162,10 @@ class Assembly:
             if not sides:
                 raise LayoutError(f"{self.name}: column {index} carries no {net}")
             if record["role"] == "diffusion":
+                bare = [kind for kind in sides if not record[kind]["contacted"]]
+                if bare:
+                    raise LayoutError(f"{self.name}: column {index} has no contact on its {bare[0]} side, "
+                                      f"so {net} cannot be tapped there")
                 self.vias.setdefault(nanometres(record["x"]), []).append((net, y))
             else:
                 self._gate_tap(index, record, sides, y)
@@ -224,14 +247,15 @@ class Assembly:
         inner = []
         for record in sorted(self._diffusions(), key=lambda item: item["x"]):
             x = record["x"]
-            nets = {record[kind]["net"] for kind in ("n", "p") if kind in record} - set(RAILS)
+            self._check_bare(record)
+            contacted = [kind for kind in ("n", "p") if kind in record and record[kind]["contacted"]]
+            nets = {record[kind]["net"] for kind in contacted} - set(RAILS)
             taps = self.vias.get(nanometres(x), [])
             if len(nets) > 1:
                 if taps:
                     raise LayoutError(f"{self.name}: column at {x} um joins {sorted(nets)} but only one may take Metal2")
                 continue
-            ends = [(kind, record[kind]["via"]) for kind in ("n", "p")
-                    if kind in record and record[kind]["net"] not in RAILS]
+            ends = [(kind, record[kind]["via"]) for kind in contacted if record[kind]["net"] not in RAILS]
             points = [y for _, y in ends] + [y for _, y in taps]
             if len(points) < 2:
                 continue
@@ -244,7 +268,19 @@ class Assembly:
             inner.append(x)
         return inner
 
+    def _check_bare(self, record):
+        # Nothing joins the two sides of a column through an uncontacted one, so one net on both is refused.
+        sides = [kind for kind in ("n", "p") if kind in record]
+        if len(sides) == 2 and record["n"]["net"] == record["p"]["net"]:
+            bare = [kind for kind in sides if not record[kind]["contacted"]]
+            if bare:
+                raise LayoutError(f"{self.name}: column at {record['x']} um holds {record['n']['net']} on both sides, "
+                                  f"but its {bare[0]} side has no contact")
+
     def _blocked(self, kind, record):
+        """Bottom and top of the Metal1 on one side of a diffusion column, or None where it has none."""
+        if not record[kind]["contacted"]:
+            return None
         low, high = record[kind]["strap"]
         if record[kind]["net"] not in RAILS and (nanometres(record["x"]) in self.vias or self._joined(record)):
             via = record[kind]["via"]
@@ -274,9 +310,10 @@ class Assembly:
             if not left - 0.105 - layers.M1_SPACE < record["x"] < right + 0.105 + layers.M1_SPACE:
                 continue
             for kind in ("n", "p"):
-                if kind not in record:
+                extent = self._blocked(kind, record) if kind in record else None
+                if extent is None:
                     continue
-                low, high = self._blocked(kind, record)
+                low, high = extent
                 if y + TRACK_HALF > low - layers.M1_SPACE + 1e-9 and y - TRACK_HALF < high + layers.M1_SPACE - 1e-9:
                     return record["x"]
         return None

@@ -230,3 +230,58 @@ def test_pin_passes_over_a_pair_on_a_strap(tmp_path):
     cell.route("A", 3, [4])
     cell.pin("A", 3)
     assert pin_bars(cell, tmp_path / "strap.gds") == [(2.735, 3.505)]
+
+
+# C-ELEMENTS AND CLOCKED INVERTERS
+def series_cell():
+    cell = Assembly("series", sites=10)
+    cell.celement(0.97, 0.3, 0.6, ["VSS", "A", "MN", "B", "Y"], ["VDD", "A", "MP", "B", "Y"])
+    cell.clocked_inverter(2.50, 2, 0.5, 0.75, ["VSS", "C", "KN1", "D", "KN2", "CLK", "Z"],
+                          ["VDD", "C", "KP1", "D", "KP2", "CLKB", "Z"])
+    return cell
+
+
+def test_celement_and_clocked_inverter_draw_and_route(tmp_path):
+    cell = series_cell()
+    for net, track, column in (("A", 5, 1), ("B", 6, 3), ("C", 5, 6), ("D", 6, 8), ("CLK", 4, 10), ("CLKB", 13, 10),
+                               ("Y", 8, 4), ("Z", 8, 11)):
+        cell.route(net, track, [column])
+    cell.finish(tmp_path / "series.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "series.gds"))
+    top = layout.top_cell()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+    assert (region(layers.GATPOLY) & region(layers.ACTIV)).count() == 10
+    assert sorted(polygon.bbox().center().x for polygon in region(layers.METAL2).each()) == [1990, 4030]
+    contacts = region(layers.CONT)
+    for x in (1480, 3010, 3520):
+        assert contacts.interacting(db.Region(db.Box(x - 1, 400, x + 1, 7100))).is_empty()
+
+
+def test_uncontacted_columns_take_no_tap(tmp_path):
+    cell = series_cell()
+    assert [item[2] for item in cell.columns()][:5] == ["diffusion", "gate", "diffusion", "gate", "diffusion"]
+    with pytest.raises(LayoutError, match="no contact on its n side"):
+        cell.route("MN", 5, [2])
+    with pytest.raises(LayoutError, match="no contact on its p side"):
+        cell.route("KP2", 7, [9])
+
+    rail = Assembly("rail", sites=10)
+    with pytest.raises(LayoutError, match="uncontacted column at 1.48 um cannot reach VSS"):
+        rail.celement(0.97, 0.3, 0.6, ["VSS", "A", "VSS", "B", "Y"], ["VDD", "A", "MP", "B", "Y"])
+
+    shared = Assembly("shared", sites=10)
+    shared.celement(0.97, 0.3, 0.6, ["VSS", "A", "M", "B", "Y"], ["VDD", "A", "M", "B", "Y"])
+    with pytest.raises(LayoutError, match="holds M on both sides"):
+        shared.finish(tmp_path / "shared.gds")
+
+
+def test_clock_gate_sits_beside_the_output():
+    cell = Assembly("clock", sites=10)
+    with pytest.raises(LayoutError, match="A on both gates beside its output"):
+        cell.clocked_inverter(0.97, 1, 0.3, 0.6, ["VSS", "CLK", "K", "A", "Y"], ["VDD", "CLKB", "K", "A", "Y"])
+    columns = cell.clocked_inverter(0.97, 1, 0.3, 0.6, ["VSS", "A", "KN", "CLK", "Y"], ["VDD", "A", "KP", "CLKB", "Y"])
+    assert columns == [0.97, 1.48, 1.99]

@@ -31,6 +31,23 @@ REFUSED = [
     ("TransmissionGate", {"w_p": 0.2}, "too narrow"),
     ("TransmissionGate", {"w_n": 1.9}, "above the 1.80"),
     ("TransmissionGate", {"pitch": 0.5}, "below the least"),
+    ("CElement", {"w_n": 0.29}, "too narrow"),
+    ("CElement", {"w_p": 0.29}, "too narrow"),
+    ("CElement", {"w_n": 1.81}, "above the 1.80"),
+    ("CElement", {"w_p": 2.31}, "above the 2.30"),
+    ("CElement", {"pitch": 0.50}, "below the least contacted pitch of 0.51"),
+    ("CElement", {"l": 0.26, "pitch": 0.63}, "below the least contacted pitch of 0.64"),
+    ("CElement", {"l": 0.12}, "below 0.13"),
+    ("CElement", {"l": 0.135}, "multiple of 0.01"),
+    ("ClockedInverter", {"inputs": 0}, "1 or 2 data inputs, not 0"),
+    ("ClockedInverter", {"inputs": 3}, "1 or 2 data inputs, not 3"),
+    ("ClockedInverter", {"w_n": 0.29}, "too narrow"),
+    ("ClockedInverter", {"inputs": 2, "w_p": 0.29}, "too narrow"),
+    ("ClockedInverter", {"inputs": 2, "w_n": 1.81}, "above the 1.80"),
+    ("ClockedInverter", {"w_p": 2.31}, "above the 2.30"),
+    ("ClockedInverter", {"inputs": 2, "pitch": 0.50}, "below the least contacted pitch of 0.51"),
+    ("ClockedInverter", {"l": 0.26, "pitch": 0.63}, "below the least contacted pitch of 0.64"),
+    ("ClockedInverter", {"inputs": 2, "l": 0.265}, "multiple of 0.01"),
     ("GuardRingFrame", {"columns": 0}, "at least one site"),
     ("GuardRingFrame", {"contact_pitch": 0.0}, "below 0.34"),
     ("GuardRingFrame", {"contact_pitch": 0.33}, "below 0.34"),
@@ -56,6 +73,19 @@ ACCEPTED = [
     ("Stack", {"devices": 2, "l": "0.13,0.5", "pitches": "0.51,0.88"}),
     ("Stack", {"devices": 2, "contacts": "1,0,1"}),
     ("TransmissionGate", {"w_n": 1.8, "w_p": 2.3, "pitch": 0.51}),
+    ("CElement", {"w_n": 0.30, "w_p": 0.30}),
+    ("CElement", {"w_n": 1.80, "w_p": 2.30}),
+    ("CElement", {"pitch": 0.51}),
+    ("CElement", {"l": 0.26, "pitch": 0.64}),
+    ("CElement", {"l": 0.13}),
+    ("CElement", {"l": 0.14}),
+    ("ClockedInverter", {"inputs": 1}),
+    ("ClockedInverter", {"inputs": 2}),
+    ("ClockedInverter", {"inputs": 2, "w_n": 0.30, "w_p": 0.30}),
+    ("ClockedInverter", {"inputs": 2, "w_n": 1.80, "w_p": 2.30}),
+    ("ClockedInverter", {"inputs": 2, "pitch": 0.51}),
+    ("ClockedInverter", {"l": 0.26, "pitch": 0.64}),
+    ("ClockedInverter", {"inputs": 2, "l": 0.27}),
     ("GuardRingFrame", {"contact_pitch": 0.34}),
     ("GuardRingFrame", {"contact_pitch": 0.48}),
     ("GuardRingFrame", {"columns": 4, "contact_pitch": 1.92}),
@@ -165,14 +195,70 @@ def test_transmission_gate_shares_its_columns():
     assert region(layout, cell, layers.METAL1).count() == 4
 
 
-@pytest.mark.parametrize("parameters", [{"w": 0.75}, {"w": 0.4, "devices": 2, "l": "0.26,0.5"},
-                                        {"kind": "p", "w": 1.12, "pitch": 0.73}])
-def test_stack_stays_on_the_grid(parameters):
-    layout, cell = produce("Stack", parameters)
+def assert_on_grid(layout, cell):
     for index in layout.layer_indexes():
         for shape in cell.shapes(index).each():
             box = shape.bbox()
             assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top)), shape
+
+
+@pytest.mark.parametrize("parameters", [{"w": 0.75}, {"w": 0.4, "devices": 2, "l": "0.26,0.5"},
+                                        {"kind": "p", "w": 1.12, "pitch": 0.73}])
+def test_stack_stays_on_the_grid(parameters):
+    assert_on_grid(*produce("Stack", parameters))
+
+
+# C-ELEMENTS AND CLOCKED INVERTERS
+# Gates per row are counted here from the PCell and its inputs, not from the plan.
+SERIES = [
+    ("CElement", {"w_n": 0.30, "w_p": 0.60}, 2),
+    ("CElement", {"w_n": 0.50, "w_p": 0.75, "l": 0.26}, 2),
+    ("CElement", {"w_n": 0.74, "w_p": 1.12, "pitch": 0.64}, 2),
+    ("CElement", {"w_n": 1.80, "w_p": 2.30, "l": 0.5}, 2),
+    ("ClockedInverter", {"inputs": 1, "w_n": 0.30, "w_p": 0.45}, 2),
+    ("ClockedInverter", {"inputs": 1, "w_n": 0.64, "w_p": 1.00, "l": 0.26}, 2),
+    ("ClockedInverter", {"inputs": 2, "w_n": 0.40, "w_p": 0.60}, 3),
+    ("ClockedInverter", {"inputs": 2, "w_n": 0.75, "w_p": 1.13, "l": 0.27, "pitch": 0.73}, 3),
+]
+
+
+@pytest.mark.parametrize("pcell, parameters, gates", SERIES)
+def test_series_rows_share_their_gates_and_contact_only_the_ends(pcell, parameters, gates):
+    layout, cell = produce(pcell, parameters)
+    activ = region(layout, cell, layers.ACTIV)
+    poly = region(layout, cell, layers.GATPOLY)
+    channels = (poly & activ).merged()
+    split = um(template.NWELL_BOTTOM)
+    length = um(parameters.get("l", 0.13))
+
+    # one gate of the asked size per device in each row, NMOS over PMOS
+    rows = {}
+    for kind, width in (("n", parameters["w_n"]), ("p", parameters["w_p"])):
+        boxes = sorted((polygon.bbox() for polygon in channels.each()
+                        if (polygon.bbox().center().y < split) == (kind == "n")), key=lambda item: item.left)
+        assert len(boxes) == gates
+        assert all(item.width() == length and item.height() == um(width) for item in boxes)
+        rows[kind] = boxes
+    assert [(item.left, item.right) for item in rows["n"]] == [(item.left, item.right) for item in rows["p"]]
+
+    # a strap on each end column and no contact between the outer gates
+    first, last = rows["n"][0].left, rows["n"][-1].right
+    straps = sorted(polygon.bbox().center().x for polygon in region(layout, cell, layers.METAL1).each())
+    assert len(straps) == 4
+    assert straps[0] == straps[1] < first and last < straps[2] == straps[3]
+    contacts = region(layout, cell, layers.CONT)
+    assert contacts.interacting(db.Region(db.Box(first, 0, last, um(template.ROW_HEIGHT)))).is_empty()
+    assert (contacts - activ).is_empty()
+    assert contacts.separation_check(poly, um(layers.CNT_SPACE_GATE)).is_empty()
+    assert_on_grid(layout, cell)
+
+
+@pytest.mark.parametrize("pcell, parameters, gates", SERIES)
+def test_series_plan_agrees_with_the_drawing(pcell, parameters, gates):
+    for plan, kind in zip(validate(pcell, parameters), ("n", "p")):
+        assert plan.kind == kind
+        assert len(plan.lengths) == gates
+        assert plan.contacts == [True] + [False] * (gates - 1) + [True]
 
 
 def test_device_bands_keep_clear_of_the_well_and_a_closed_ring():

@@ -19,7 +19,7 @@ def snap(value, up):
 
 
 class Gallery:
-    """Guard frames abutted in one row, holding stacks and gates with a labelled net on every terminal."""
+    """Guard frames abutted in one row, holding stacks and NMOS and PMOS pairs, every contact and gate on a labelled net."""
 
     def __init__(self, name):
         self.layout = db.Layout()
@@ -27,7 +27,7 @@ class Gallery:
         register()
         self.top = self.layout.create_cell(name)
         self.width = 0.0
-        self.waiting = []          # stacks and gates not placed yet
+        self.waiting = []          # stacks and pairs not placed yet
         self.devices = []          # (name, kind, w, l, drain, gate, source)
 
     # PLACEMENT
@@ -42,11 +42,20 @@ class Gallery:
         self.waiting.append((name, "Stack", parameters, [plan.kind], plan.columns[-1]))
 
     def gate(self, name, **parameters):
-        plans = validate("TransmissionGate", parameters)
-        self.waiting.append((name, "TransmissionGate", parameters, ["n", "p"], plans[0].columns[-1]))
+        self.pair(name, "TransmissionGate", parameters)
+
+    def celement(self, name, **parameters):
+        self.pair(name, "CElement", parameters)
+
+    def clocked_inverter(self, name, **parameters):
+        self.pair(name, "ClockedInverter", parameters)
+
+    def pair(self, name, pcell, parameters):
+        plans = validate(pcell, parameters)
+        self.waiting.append((name, pcell, parameters, ["n", "p"], plans[0].columns[-1]))
 
     def frame(self, columns, **options):
-        """A frame at the right end, filled with every waiting stack or gate that fits, in order; returns how many."""
+        """A frame at the right end, filled with every waiting stack or pair that fits, in order; returns how many."""
         left = self.width
         plan = self.place("GuardRingFrame", left, columns=columns, **options)
         self.width = round(left + columns * template.SITE_WIDTH, 3)
@@ -62,8 +71,12 @@ class Gallery:
             plans = self.place(pcell, x, **parameters)
             if pcell == "Stack":
                 self.wire_stack(name, x, plans, parameters)
-            else:
+            elif pcell == "TransmissionGate":
                 self.wire_gate(name, x, plans, parameters)
+            elif pcell == "CElement":
+                self.wire_series(name, x, plans, parameters, ["a", "b"])
+            else:
+                self.wire_series(name, x, plans, parameters, ["a", "b"][:parameters["inputs"]] + ["ck"])
             for kind in kinds:
                 cursors[kind] = round(x + span + GAP, 3)
             placed += 1
@@ -91,19 +104,32 @@ class Gallery:
         for plan in plans:
             self.straps(plan, x, [f"{name}_a", f"{name}_b"])
             self.pads(plan, x, [f"{name}_g{plan.kind}"], via=True)
-        n_rows, p_rows = plans[0].rows, plans[1].rows
         for column in plans[0].columns:
-            # Metal2 joins the NMOS and PMOS sides of each diffusion column, as the assembler does
-            points = [n_rows[-1], p_rows[0]]
-            for y in points:
-                draw.box(self.top, layers.METAL1, x + column - draw.STRAP_WIDTH / 2, y - VIA_END,
-                         x + column + draw.STRAP_WIDTH / 2, y + VIA_END)
-                draw.square(self.top, layers.VIA1, x + column, y, layers.VIA1_SIZE)
-            draw.box(self.top, layers.METAL2, x + column - layers.M2_WIDTH / 2, points[0] - M2_END,
-                     x + column + layers.M2_WIDTH / 2, points[1] + M2_END)
+            self.join(x + column, plans)
         for plan in plans:
             self.devices.append((f"{name}_{plan.kind}", plan.kind, parameters[f"w_{plan.kind}"], plan.lengths[0],
                                  f"{name}_a", f"{name}_g{plan.kind}", f"{name}_b"))
+
+    def wire_series(self, name, x, plans, parameters, inputs):
+        """C-element or clocked inverter: each row's rail column on a net of its own, the output column joined."""
+        for plan in plans:
+            kind = plan.kind
+            inner = [f"{name}_m{kind}{index}" for index in range(1, len(plan.columns) - 1)]
+            nets = self.straps(plan, x, [f"{name}_r{kind}"] + inner + [f"{name}_y"])
+            gates = self.pads(plan, x, [f"{name}_{item}{kind}" for item in inputs], via=True)
+            for index, length in enumerate(plan.lengths):
+                self.devices.append((f"{name}_{kind}{index}", kind, parameters[f"w_{kind}"], length,
+                                     nets[index], gates[index], nets[index + 1]))
+        self.join(x + plans[0].columns[-1], plans)
+
+    def join(self, x, plans):
+        """Metal2 between the NMOS and PMOS sides of a diffusion column, as the assembler draws it."""
+        points = [plans[0].rows[-1], plans[1].rows[0]]
+        for y in points:
+            draw.box(self.top, layers.METAL1, x - draw.STRAP_WIDTH / 2, y - VIA_END, x + draw.STRAP_WIDTH / 2, y + VIA_END)
+            draw.square(self.top, layers.VIA1, x, y, layers.VIA1_SIZE)
+        draw.box(self.top, layers.METAL2, x - layers.M2_WIDTH / 2, points[0] - M2_END,
+                 x + layers.M2_WIDTH / 2, points[1] + M2_END)
 
     def straps(self, plan, x, names):
         """Label every contacted column; returns the net of every column."""
@@ -187,6 +213,18 @@ gallery.gate("t1", w_n=0.30, w_p=0.30)
 gallery.gate("t2", w_n=0.50, w_p=0.75, l=0.5)
 gallery.gate("t3", w_n=0.74, w_p=1.12, pitch=0.64)
 gallery.gate("t4", w_n=0.30, w_p=0.50, l=0.26, pitch=0.80)
+
+# C-ELEMENTS
+gallery.celement("ce1", w_n=0.30, w_p=0.60)
+gallery.celement("ce2", w_n=0.50, w_p=0.75, l=0.26)
+gallery.celement("ce3", w_n=0.74, w_p=1.12)
+gallery.celement("ce4", w_n=0.40, w_p=0.60, pitch=0.64)
+
+# CLOCKED INVERTERS
+gallery.clocked_inverter("ci1", inputs=1, w_n=0.30, w_p=0.45)
+gallery.clocked_inverter("ci2", inputs=1, w_n=0.64, w_p=1.00, l=0.26)
+gallery.clocked_inverter("ci3", inputs=2, w_n=0.40, w_p=0.60)
+gallery.clocked_inverter("ci4", inputs=2, w_n=0.74, w_p=1.12)
 
 # FRAMES
 # Small frames come first, so that they take the single devices and gates.

@@ -1,5 +1,7 @@
 import klayout.db as db
 
+from exlatch.pcells.c_element import CElement
+from exlatch.pcells.clocked_inverter import ClockedInverter
 from exlatch.pcells.guard_ring import GuardRingFrame
 from exlatch.pcells.stack import Stack
 from exlatch.pcells.transmission_gate import TransmissionGate
@@ -13,6 +15,8 @@ class ExlatchLibrary(db.Library):
         self.description = "Exlatch radiation-hardened cells on IHP SG13G2"
         self.layout().register_pcell("Stack", Stack())
         self.layout().register_pcell("TransmissionGate", TransmissionGate())
+        self.layout().register_pcell("ClockedInverter", ClockedInverter())
+        self.layout().register_pcell("CElement", CElement())
         self.layout().register_pcell("GuardRingFrame", GuardRingFrame())
         self.register(LIBRARY_NAME)
 

@@ -170,6 +170,14 @@ def plan_row(kind, width, lengths, pitches, contacts=None):
     return Row(kind, list(lengths), columns, contacts, bottom, top, rows)
 
 
+def plan_series_pair(width_n, width_p, length, pitch, gates):
+    """NMOS and PMOS rows of gates in series on shared columns, with contacts on the end columns only."""
+    lengths = [length] * gates
+    pitches = pitch_list(lengths, pitch)
+    contacts = [True] + [False] * (gates - 1) + [True]
+    return [plan_row(kind, width, lengths, pitches, contacts) for kind, width in (("n", width_n), ("p", width_p))]
+
+
 def row(cell, plan):
     """Activ, gates, contacted columns with their Metal1 straps and, for PMOS, pSD."""
     bottom, top = plan.bottom, plan.top

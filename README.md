@@ -66,6 +66,8 @@ The library then appears in the library browser. Cell scripts in `cells/CELL/lay
 |---|---|---|
 | Stack | devices of one type sharing diffusion, with a Metal1 strap on each contacted column | kind, devices, w, l (one, or one per device), pitch or pitches, contacts |
 | TransmissionGate | an NMOS and a PMOS on the same two diffusion columns | w_n, w_p, l, pitch |
+| CElement | a two-input Muller C-element, two NMOS and two PMOS in series on rail, inner and output columns | w_n, w_p, l, pitch |
+| ClockedInverter | a clocked inverter, one or two data gates from the rail column and the clock gate beside the output column, NMOS and PMOS on the same columns | inputs, w_n, w_p, l, pitch |
 | GuardRingFrame | rails, tap bands and guard stripes over a span of sites | columns, left, right, inner, closed, contact_pitch |
 
 The PCells draw no gate contacts. The assembler puts them on the channel tracks, where they take the track's Metal1.
@@ -76,10 +78,12 @@ Every parameter set is checked before anything is drawn. `exlatch.pcells.validat
 - A width takes at least one contact (0.30 um) and stays inside its device band above, at most 1.80 um for NMOS and 2.30 um for PMOS.
 - Every pitch is at least the least contacted pitch of its gate, also beside an uncontacted column, so that every gate can be contacted.
 - `contacts` gives a 1 or 0 for each diffusion column, and both end columns are contacted.
+- CElement and ClockedInverter contact only their end columns. The inner columns are strike targets, so they carry no contact and no strap, and the assembler refuses to route to them.
+- A ClockedInverter takes 1 or 2 data inputs.
 - A frame's tap contact pitch runs from 0.34 um to the frame's width, so that both wells are tied.
 - A closed frame needs two stripes or more, because its bars reach the tap bands only through them.
 
-The gallery `cells/exl_pcells` places every PCell over these options, with a labelled net on every device terminal, and signoff's drc and lvs judge it as a block (`row = false`, no LEF). It holds 38 stacks and 4 transmission gates (114 devices) in 24 frames of 1, 4 and 12 sites, open and closed, at tap contact pitches of 0.34 um, 0.48 um and the frame's width. Its schematic lists the same devices, each terminal on a net of its own. A PMOS near the widest leaves no room for a gate contact between its Activ and a closed frame's n+ bar, so the widest devices sit in an open frame.
+The gallery `cells/exl_pcells` places every PCell over these options, with a labelled net on every contacted column and every gate, and signoff's drc and lvs judge it as a block (`row = false`, no LEF). It holds 38 stacks, 4 transmission gates, 4 C-elements and 4 clocked inverters (150 devices) in 25 frames of 1, 4 and 12 sites, open and closed, at tap contact pitches of 0.34 um, 0.48 um and the frame's width. Its schematic lists the same devices on the same nets. The NMOS and PMOS gates of one column are separate nets, and so are the two rail columns of a C-element or clocked inverter, whose output column joins both rows through Metal2. A PMOS near the widest leaves no room for a gate contact between its Activ and a closed frame's n+ bar, so the widest devices sit in an open frame.
 
 ## LEF abstracts
 
