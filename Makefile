@@ -4,6 +4,8 @@ export PYTHONPATH := $(CURDIR)
 ROW_CELLS := exl_tap_1 exl_fill_1 exl_fill_2 exl_fill_4 exl_fill_8 exl_dicelat_1 exl_inv_1 exl_buf_1 exl_tiehi exl_tielo
 BLOCK_CELLS := exl_pcells
 CELLS := $(ROW_CELLS) $(BLOCK_CELLS)
+# Cells proven on their schematic and not drawn yet
+SCHEMATIC_CELLS := exl_qnulat_1
 DEVICE_CELLS := exl_dicelat_1 exl_inv_1 exl_buf_1 exl_tiehi exl_tielo
 KIT_CELLS := sg13g2_dlhq_1 sg13g2_inv_1
 LAYOUT_SOURCES := $(wildcard exlatch/*.py exlatch/pcells/*.py)
@@ -30,7 +32,8 @@ VERILOG_SOURCES := exlatch/characterize/verilog.py exlatch/characterize/libparse
 
 .PHONY: all gds netlists lef liberty verilog extract test signoff update-views update-models clean platform block
 
-all: gds netlists lef verilog build/flow/make_tracks.tcl build/schematic/exl_pcells.sch build/netlist/exl_hitreg.v
+all: gds netlists lef verilog build/flow/make_tracks.tcl build/schematic/exl_pcells.sch build/netlist/exl_hitreg.v \
+	$(SCHEMATIC_CELLS:%=build/schematic/%.sch) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -46,9 +49,12 @@ build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES)
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym exlatch/netlist.py
 	$(PYTHON) -m exlatch.netlist $* build/netlist
 
-# GENERATED SCHEMATIC
+# GENERATED SCHEMATICS
 build/schematic/exl_pcells.sch: cells/exl_pcells/schematic.py cells/exl_pcells/layout.py $(LAYOUT_SOURCES)
 	$(PYTHON) cells/exl_pcells/schematic.py $@
+
+build/schematic/exl_qnulat_1.sch: cells/exl_qnulat_1/schematic.py
+	$(PYTHON) cells/exl_qnulat_1/schematic.py $@
 
 # ABSTRACTS
 build/lef/exlatch_site.lef: exlatch/template.py exlatch/lef.py
@@ -151,10 +157,11 @@ build/netlist/exl_hitreg.v: flow/exl_hitreg/exl_hitreg.v $(ROW_CELLS:%=verilog/%
 	cat $(ROW_CELLS:%=verilog/%.v) $< > $@
 
 # COMMITTED VIEWS
-update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch
+update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch $(SCHEMATIC_CELLS:%=build/schematic/%.sch)
 	cp build/lef/*.lef lef/
 	cp build/flow/make_tracks.tcl flow/make_tracks.tcl
 	cp build/schematic/exl_pcells.sch cells/exl_pcells/exl_pcells.sch
+	for cell in $(SCHEMATIC_CELLS); do cp build/schematic/$$cell.sch cells/$$cell/$$cell.sch; done
 
 # The Verilog models are written from the committed typical Liberty, so it is copied first.
 update-models: $(LIBERTY)

@@ -35,7 +35,57 @@ The tools come with the machine: KLayout (and its Python module), xschem with th
 
 A tie cell drives its output through one transistor whose gate is held by a diode-connected transistor of the other type, so no gate sits on a rail. That inner node (`bias`) sits a subthreshold voltage off its rail, 83 mV above VSS in exl_tiehi at the typical corner on the schematic. `tests/test_row_cells.py` checks the truth table of the four cells at both corners on the schematic and extracted netlists.
 
-The other cells of the release are listed in `signoff/pending` until they are built. `exl_pcells` is not a library cell. It is the PCell gallery described below, signed off as a block.
+The other cells of the release are listed in `signoff/pending` until they are built. exl_qnulat_1, below, exists as a schematic only. `exl_pcells` is not a library cell. It is the PCell gallery described below, signed off as a block.
+
+## QNU latch on its schematic
+
+exl_qnulat_1 is a latch, transparent while GATE is high, with ports D, GATE, Q, VDD and VSS. It holds its value in five DICE cells, n0 to n19, the even nodes at the complement of Q and the odd nodes at Q. In DICE k, node x(i) is pulled up by a PMOS gated by x(i-1) and pulled down by an NMOS gated by x(i+1), indices modulo 4 within the DICE. Each odd node is also driven by four C-elements whose inputs are even nodes of two other DICE. For DICE 1 the table is the one below, and the other DICE add 4 to every index (modulo 20). Each odd node reads the eight even nodes of the other four DICE once, and each of the 40 pairs appears once in the cell.
+
+| odd node | C-element inputs (rail side first) |
+|---|---|
+| n1 | (n4, n8), (n12, n18), (n14, n16), (n6, n10) |
+| n3 | (n4, n12), (n8, n18), (n10, n16), (n6, n14) |
+
+`cells/exl_qnulat_1/schematic.py` writes the schematic from this table and the sizes, and `make update-views` copies it over the committed `exl_qnulat_1.sch`, which signoff's `rebuilt` check compares with a fresh one. The cell has 292 devices.
+
+| part | devices | W/L (um) |
+|---|---|---|
+| DICE devices on the even nodes | 20 | PMOS 1.50/0.13, NMOS 0.80/0.26 |
+| clocked series devices under them | 20 | PMOS 3.00/0.13, NMOS 1.20/0.13 |
+| DICE devices on the odd nodes | 20 | PMOS 0.42/0.13, NMOS 0.30/0.50 |
+| C-elements | 160 | PMOS 0.60/0.13, NMOS 0.30/0.13 |
+| transmission gates on the even nodes | 20 | PMOS 0.80/0.13, NMOS 0.80/0.13 |
+| input inverters (d_n1 to d_n6) | 12 | PMOS 1.20/0.13, NMOS 0.80/0.13 |
+| local clock pairs (ck_n1 to ck_n6, ck_p1 to ck_p6) | 24 | PMOS 0.75 and 1.12, NMOS 0.50 and 0.74, L 0.13 |
+| output transmission gate, two clocked inverters on (n1, n9) and (n5, n13), output inverter | 16 | see the schematic |
+
+The core devices keep the sizes (D) that earlier probes of the bare core chose with the estimated wiring. At those sizes the even-node devices hold their nodes against any transmission gate of a sensible size at the slow corner: gates of 4.0 um from 6.0/4.0 um inverters still left four nets unwritten, and writing the odd nodes too lost to the four C-elements on each. So each even-node device has a series device at its rail, which the DICE's own clock pair turns off while GATE is high. The transmission gates then meet no keeper, and a struck clock pair still reaches one DICE only. `tests/test_qnulat_schematic.py` writes 0 and 1 at the slow corner with D driven by the kit's sg13g2_inv_1, and every storage net and Q is within 10 % of its rail 50 ps before GATE falls, after a 1 ns transparent phase, and 1 ns after it falls. The last net settles 0.84 ns after GATE rises. The same file compares every C-element of the netlist with the table above and checks that the core maps onto itself when every node index moves by 4.
+
+### Strike runner
+
+`exlatch/upset/` strikes nets of a latch netlist with a double-exponential current of charge Q (rise 5 ps, fall 50 ps). The direction follows the diffusion that collects, read from the netlist's devices: an n+ drain or source pulls the net down and a p+ one pulls it up. Every case is its own instance of the cell in a shared ngspice run of 10 cases. The cell is transparent at the operating point, GATE falls at 0.3 ns, D turns against the stored value at 0.4 ns, the strike comes at 0.6 ns, and 1.5 ns are observed after it. The recovery time runs from the strike to the moment the last storage net and Q are back within 10 % of VDD of their right rails. A case that is still out at the end is counted as not recovered. A net that the netlist lacks, or a strike from a side that the net has no diffusion of, stops the run. On a schematic the runner adds the estimated wiring, 6 fF on each even node and 2 fF on each odd node.
+
+The maximum step is 20 ps. Against 2 ps it moved no recovery time of twenty cases at the slow corner by more than 3 ps. A run's step follows its fastest case, so small runs are cheaper a case: on exl_qnulat_1 a case costs about 3 CPU-s at 10 a run and 5.1 at 40.
+
+### CI subset
+
+`tests/test_qnulat_upset.py` runs 158 cases at each corner on the schematic with the estimated wiring, 100 fC on each struck net, both stored values:
+
+- every single of n0 to n19 and q_n, from each diffusion side;
+- the pairs (n0, n2) and (n1, n3) of every DICE;
+- the feedback triples of n1: n0, n2 and one input of one of n1's C-elements;
+- the sets n0, n4, n8, n12 and n2, n6, n10, n14;
+- the node sets of "Latch resilient to quadruple-node upsets", sections 4.4 and 5.3, whose output node Q is our q_n;
+- the quadruples n0, n2, n4, n16, n0, n2, n6, n8 and n0, n2, n8, n10.
+
+A multi-node set strikes each net from the side that pushes it off its stored level. The test prints each corner's count and worst case and writes every recovery time to `build/upset/`. A case past 1.0 ns stays in the subset as a row of `signoff/pending` (`release:qnul_subset:CORNER:CASE`), and the test fails when the misses and the rows differ either way.
+
+| corner | recovered | worst single | worst pair | worst triple | worst quadruple |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 158 of 158 | 0.400 ns (q_n) | 0.438 ns (n1, n3) | 0.478 ns (n0, n2, n12) | 0.643 ns (n0, n2, n4, n6) |
+| slow_1p08V_125C | 155 of 158 | 0.554 ns (n0) | 0.636 ns (n0, n2) | 0.721 ns (n0, n2, n12) | 1.093 ns (n0, n2, n8, n12) |
+
+The three misses at the slow corner are late rather than stuck, all with the even nodes at 1: n0, n2, n4, n6 (1.043 ns), n0, n2, n8, n10 (1.041 ns) and n0, n2, n8, n12 (1.093 ns). These figures come from `tests/test_qnulat_upset.py` on the commit that added it (8 workers, 2.8 CPU-s a case, about 60 s a corner). The storage list over every set of up to four storage nodes is not run yet.
 
 ## Template
 
@@ -317,6 +367,7 @@ The flow cannot yet do the following:
 | `exlatch/` | template, layers, PCells, assembler, LEF generator, pin access bench, netlister, ngspice helpers |
 | `cells/CELL/` | xschem schematic and symbol (the source of the netlist and of the LEF pin directions) and the layout script |
 | `exlatch/characterize/` | characteriser, Liberty writer, Liberty reader, Verilog generator and the kit comparison bench |
+| `exlatch/upset/` | strike runner and the case lists of exl_qnulat_1 |
 | `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
 | `flow/platform/`, `flow/exl_hitreg/` | our ORFS platform configuration, PDN and tap scripts, and the netlist, constraints and flow settings of exl_hitreg |
 | `lib/`, `verilog/` | committed Liberty files of both corners and the Verilog models, rebuilt and compared by `signoff` |
@@ -324,4 +375,4 @@ The flow cannot yet do the following:
 | `doc/` | design review table |
 | `tests/` | pytest tests and `cases/`, the inputs we write (no input is taken from elsewhere yet, so there is no `fixtures/`) |
 
-`make update-views` copies rebuilt LEF, tracks and the gallery's schematic (written by `cells/exl_pcells/schematic.py` from the gallery's device list) over the committed ones after a layout change.
+`make update-views` copies rebuilt LEF, tracks and the generated schematics over the committed ones after a change. The gallery's schematic is written by `cells/exl_pcells/schematic.py` from the gallery's device list, and that of exl_qnulat_1 by `cells/exl_qnulat_1/schematic.py`.
