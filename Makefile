@@ -53,7 +53,7 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym exlatch/netlist.py
 build/schematic/exl_pcells.sch: cells/exl_pcells/schematic.py cells/exl_pcells/layout.py $(LAYOUT_SOURCES)
 	$(PYTHON) cells/exl_pcells/schematic.py $@
 
-build/schematic/exl_qnulat_1.sch: cells/exl_qnulat_1/schematic.py
+build/schematic/exl_qnulat_1.sch: cells/exl_qnulat_1/schematic.py exlatch/xschem.py
 	$(PYTHON) cells/exl_qnulat_1/schematic.py $@
 
 # ABSTRACTS

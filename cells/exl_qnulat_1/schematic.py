@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+from exlatch import xschem
+
 DICE = 5
 NODES = 4 * DICE
 
@@ -160,15 +162,10 @@ def schematic(groups):
             if position and position % COLUMNS == 0:
                 row += 1
             x, y = (position % COLUMNS) * 200, row * 200 - 560
-            model = f"sg13_lv_{kind}mos"
-            lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={length:.2f}u\nw={width:.2f}u\n"
-                         f"ng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
-            top, bottom = (drain, source) if kind == "n" else (source, drain)
-            body = "VSS" if kind == "n" else "VDD"
-            for dx, dy, flip, net in ((-20, 0, 0, gate), (20, -30, 1, top), (20, 30, 1, bottom), (20, 0, 1, body)):
+            lines.append(xschem.mos(x, y, name, kind, f"{width:.2f}", f"{length:.2f}"))
+            for pin_x, pin_y, flip, net in xschem.pins(x, y, kind, drain, gate, source):
                 label += 1
-                lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
-                             f"{{name=l{label} sig_type=std_logic lab={net}}}")
+                lines.append(xschem.label(pin_x, pin_y, flip, label, net))
         row += 1
     return "\n".join(lines) + "\n"
 
