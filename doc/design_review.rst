@@ -93,7 +93,7 @@ The CI subset in ``tests/test_qnulat_upset.py`` strikes the schematic with estim
 - the node sets of "Latch resilient to quadruple-node upsets", sections 4.4 and 5.3, in our names (the thesis's Q is our q_n)
 - the quadruples (n0, n2, n4, n16), (n0, n2, n6, n8) and (n0, n2, n8, n10), which failed in earlier probes of the bare core
 
-The run that landed the schematic gave these results.
+The clean-clone ``.ci/run`` of 17f268c gave these results.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +361,7 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
      - Each core has 128 nets with diffusion and 168 strikes, so the lists hold about 17,000 cases. At 2.2 s a case on the bare core that is about 620 CPU-minutes, beyond CI's limit once the flip-flop comes.
      - high
      - The edge list strikes storage and clock nets only. The QNU latch's benches come first and set the cost per case, and the flip-flop's lists are recounted from its extracted nets before its bench is written.
-     - The ``.ci/run`` timing lines. In the CI subset runs that landed the schematic the strike runner took about 2.8 to 3.1 CPU-s a case at 10 cases a run (a trial at 40 a run took 5.1). The benches on the extracted cell and ``qnudff_upset`` are not built yet.
+     - The ``.ci/run`` timing lines. In the CI subset runs made while the schematic was built, and in the clean-clone ``.ci/run`` of 17f268c, the strike runner took about 2.6 to 3.1 CPU-s a case at 10 cases a run (a trial at 40 a run took 5.1). The benches on the extracted cell and ``qnudff_upset`` are not built yet.
 
 Found on the built latch
 ~~~~~~~~~~~~~~~~~~~~~~~~

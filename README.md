@@ -85,7 +85,7 @@ A multi-node set strikes each net from the side that pushes it off its stored le
 | typ_1p20V_25C | 158 of 158 | 0.400 ns (q_n) | 0.438 ns (n1, n3) | 0.478 ns (n0, n2, n12) | 0.643 ns (n0, n2, n4, n6) |
 | slow_1p08V_125C | 155 of 158 | 0.554 ns (n0) | 0.636 ns (n0, n2) | 0.721 ns (n0, n2, n12) | 1.093 ns (n0, n2, n8, n12) |
 
-The three misses at the slow corner are late rather than stuck, all with the even nodes at 1: n0, n2, n4, n6 (1.043 ns), n0, n2, n8, n10 (1.041 ns) and n0, n2, n8, n12 (1.093 ns). These figures come from `tests/test_qnulat_upset.py` on the commit that added it (8 workers, 2.8 CPU-s a case, about 60 s a corner). The storage list over every set of up to four storage nodes is not run yet.
+The three misses at the slow corner are late rather than stuck, all with the even nodes at 1: n0, n2, n4, n6 (1.043 ns), n0, n2, n8, n10 (1.041 ns) and n0, n2, n8, n12 (1.093 ns). These figures come from the clean-clone `.ci/run` of 17f268c (8 workers, 2.6 to 2.9 CPU-s a case, about 60 s a corner). That run's tests step took 17.5 CPU-minutes, most of them in this subset. Pinned to 2 cores the subset alone takes 15.4 CPU-minutes and 7.8 minutes of wall time, and `signoff/pending` lists the overrun of the step's 3-minute line. The storage list over every set of up to four storage nodes is not run yet.
 
 ## Template
 
