@@ -337,7 +337,7 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
      - In the two-C-element core a single cut C-element only slowed recovery, and no feedback case separated it without failing the intact latch at the slow corner with estimated wiring.
      - high
      - The fault cuts the feedback node n1 by removing all of its C-elements. The pair (n0, n2), which the cut two-C-element latch left wrong at both corners, is the first candidate row.
-     - The cut-feedback ``[[fault]]`` of exl_qnulat_1, which is not written yet (``release:cut_feedback_fault``). The intact schematic recovers (n0, n2) at both corners in the CI subset. The cut latch has not been simulated.
+     - The cut-feedback ``[[fault]]`` of exl_qnulat_1, which is not written yet (``release:cut_feedback_fault``). The intact schematic recovers (n0, n2) at both corners in the CI subset. A scratch copy of the schematic with the outputs of n1's four C-elements cut, run through the same subset, left (n0, n2) wrong at the end of the 1.5 ns window at both stored values and both corners, with 42 misses a corner and no single among them.
    * - 4.1
      - Even nodes recover too slowly at the slow corner
      - Each even node drives eight C-element inputs and about 6 fF of wire. At the first sizes tried, with 6 fF on each even node and 2 fF on each odd node, n0 settled in 0.93 ns at the slow corner, (n0, n2) in 1.02 ns and n0, n2, n4, n6 in 1.17 ns.
