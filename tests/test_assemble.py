@@ -12,18 +12,21 @@ def inverter_pair(width_n=0.5, width_p=0.75, sites=10):
     return cell
 
 
+def written(cell, path):
+    """Finish the cell into path and return a function giving the merged shapes of a layer."""
+    cell.finish(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+
 def test_pair_draws_and_routes(tmp_path):
     cell = inverter_pair()
     cell.route("A", 5, [1])
     cell.route("Y", 7, [0], reach=[2])
     cell.pin("A", 5)
-    cell.finish(tmp_path / "pair.gds")
-    layout = db.Layout()
-    layout.read(str(tmp_path / "pair.gds"))
-    top = layout.top_cell()
-
-    def region(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+    region = written(cell, tmp_path / "pair.gds")
 
     assert (region(layers.GATPOLY) & region(layers.ACTIV)).count() == 4
     assert region(layers.METAL2).count() == 2
@@ -189,11 +192,9 @@ def test_row_rules():
 
 
 def pin_bars(cell, path):
-    cell.finish(path)
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    region = db.Region(top.begin_shapes_rec(layout.layer(*layers.METAL1_PIN)))
+    # the layout must outlive the region drawn from it
+    shapes = written(cell, path)
+    region = shapes(layers.METAL1_PIN)
     return [(box.left / 1000, box.right / 1000) for box in (polygon.bbox() for polygon in region.each())
             if box.height() == 210]
 
@@ -246,13 +247,7 @@ def test_celement_and_clocked_inverter_draw_and_route(tmp_path):
     for net, track, column in (("A", 5, 1), ("B", 6, 3), ("C", 5, 6), ("D", 6, 8), ("CLK", 4, 10), ("CLKB", 13, 10),
                                ("Y", 8, 4), ("Z", 8, 11)):
         cell.route(net, track, [column])
-    cell.finish(tmp_path / "series.gds")
-    layout = db.Layout()
-    layout.read(str(tmp_path / "series.gds"))
-    top = layout.top_cell()
-
-    def region(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+    region = written(cell, tmp_path / "series.gds")
 
     assert (region(layers.GATPOLY) & region(layers.ACTIV)).count() == 10
     assert sorted(polygon.bbox().center().x for polygon in region(layers.METAL2).each()) == [1990, 4030]

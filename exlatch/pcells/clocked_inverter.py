@@ -1,18 +1,13 @@
-import klayout.db as db
-
 from exlatch.pcells import draw
+from exlatch.pcells.pair import Pair
 
 
-class ClockedInverter(db.PCellDeclarationHelper):
+class ClockedInverter(Pair):
     """Clocked (tristate) inverter: data gates from the rail column, the clock gate beside the output column."""
 
     def __init__(self):
         super().__init__()
         self.param("inputs", self.TypeInt, "Data inputs (1 or 2)", default=1)
-        self.param("w_n", self.TypeDouble, "NMOS width (um)", default=0.3)
-        self.param("w_p", self.TypeDouble, "PMOS width (um)", default=0.3)
-        self.param("l", self.TypeDouble, "Length (um)", default=0.13)
-        self.param("pitch", self.TypeDouble, "Diffusion column pitch (um, 0 for the least)", default=0.0)
 
     def display_text_impl(self):
         return f"ClockedInverter({self.inputs} in wn={self.w_n} wp={self.w_p} l={self.l})"
@@ -23,7 +18,3 @@ class ClockedInverter(db.PCellDeclarationHelper):
         if inputs not in (1, 2):
             raise ValueError(f"a clocked inverter takes 1 or 2 data inputs, not {inputs}")
         return draw.plan_series_pair(values["w_n"], values["w_p"], values["l"], values["pitch"], inputs + 1)
-
-    def produce_impl(self):
-        for plan in self.check(draw.parameter_values(self)):
-            draw.row(self.cell, plan)
