@@ -30,7 +30,8 @@ LIBERTY_TYP := lib/exlatch_typ_1p20V_25C.lib
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 VERILOG_SOURCES := exlatch/characterize/verilog.py exlatch/characterize/libparse.py
 
-.PHONY: all gds netlists lef liberty verilog extract test signoff update-views update-models clean platform block
+.PHONY: all gds netlists lef liberty verilog extract test signoff update-views update-models clean platform block \
+	storage-schematic
 
 all: gds netlists lef verilog build/flow/make_tracks.tcl build/schematic/exl_pcells.sch build/netlist/exl_hitreg.v \
 	$(SCHEMATIC_CELLS:%=build/schematic/%.sch) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
@@ -155,6 +156,43 @@ build/netlist/exl_hitreg.spice: $(BLOCK_RESULTS)/6_final.v \
 build/netlist/exl_hitreg.v: flow/exl_hitreg/exl_hitreg.v $(ROW_CELLS:%=verilog/%.v)
 	@mkdir -p $(@D)
 	cat $(ROW_CELLS:%=verilog/%.v) $< > $@
+
+# STORAGE STUDY
+# Every set of up to four storage nets of exl_qnulat_1 (rotation-distinct sets of n0..n19 and every set with
+# q_n) and the rotation-distinct sets of the two-C-element core, at both corners, then the charge bisections.
+STUDY_JOBS ?= $(shell echo $$(( $$(nproc) > 1 ? $$(nproc) - 1 : 1 )))
+STUDY_DIR := build/storage
+STUDY_SOURCES := $(addprefix exlatch/upset/,study.py runner.py strike.py qnulat.py) exlatch/ngspice.py
+
+build/study/exl_qnul2c.spice: cells/exl_qnulat_1/twocore.py cells/exl_qnulat_1/schematic.py exlatch/xschem.py
+	@mkdir -p $(@D)
+	$(PYTHON) cells/exl_qnulat_1/twocore.py $@
+
+# A corner's results file fills as its runs land, so a stamp marks one that is complete.
+$(STUDY_DIR)/exl_qnulat_1/%.done: build/netlist/exl_qnulat_1.spice $(STUDY_SOURCES)
+	rm -rf $(@D)/$* $(@D)/$*.txt $@
+	$(PYTHON) -m exlatch.upset.study $< --cell exl_qnulat_1 --corner $* --sets study --out $(@D) --jobs $(STUDY_JOBS)
+	touch $@
+
+$(STUDY_DIR)/exl_qnul2c/%.done: build/study/exl_qnul2c.spice $(STUDY_SOURCES)
+	rm -rf $(@D)/$* $(@D)/$*.txt $@
+	$(PYTHON) -m exlatch.upset.study $< --cell exl_qnul2c --corner $* --sets rotation --out $(@D) --jobs $(STUDY_JOBS)
+	touch $@
+
+$(STUDY_DIR)/charge_exl_qnulat_1.txt: build/netlist/exl_qnulat_1.spice
+$(STUDY_DIR)/charge_exl_qnul2c.txt: build/study/exl_qnul2c.spice
+$(STUDY_DIR)/charge_%.txt: $(CORNERS:%=$(STUDY_DIR)/$$*/%.done) exlatch/upset/charge.py
+	rm -rf $(STUDY_DIR)/$*/charge $@
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m exlatch.upset.charge $(filter %.spice,$^) $(STUDY_DIR)/$*/$$corner.txt --cell $* \
+			--corner $$corner --out $(STUDY_DIR)/$*/charge --jobs $(STUDY_JOBS) || exit 1; \
+	done > $@.part
+	mv $@.part $@
+
+storage-schematic: $(STUDY_DIR)/charge_exl_qnulat_1.txt $(STUDY_DIR)/charge_exl_qnul2c.txt
+	$(PYTHON) -m exlatch.upset.report $(foreach cell,exl_qnulat_1 exl_qnul2c,$(CORNERS:%=$(STUDY_DIR)/$(cell)/%.txt)) \
+		> $(STUDY_DIR)/report.md
+	cat $^ $(STUDY_DIR)/report.md
 
 # COMMITTED VIEWS
 update-views: lef build/flow/make_tracks.tcl build/schematic/exl_pcells.sch $(SCHEMATIC_CELLS:%=build/schematic/%.sch)

@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -14,7 +17,13 @@ PLAN = {
     1: [(4, 8), (12, 18), (14, 16), (6, 10)],
     3: [(4, 12), (8, 18), (10, 16), (6, 14)],
 }
+# The plan's earlier table, the thesis's topology with two C-elements a node, which the storage study runs beside.
+TWO_C = {
+    1: [(4, 10), (12, 18)],
+    3: [(6, 8), (14, 16)],
+}
 NODE = re.compile(r"^n(\d+)$")
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
@@ -22,10 +31,10 @@ def schematic(tmp_path_factory):
     return netlist.netlist(CELL, tmp_path_factory.mktemp("netlist"))
 
 
-def planned():
+def planned(plan=PLAN):
     table = Counter()
     for dice in range(5):
-        for odd, pairs in PLAN.items():
+        for odd, pairs in plan.items():
             for first, second in pairs:
                 inputs = frozenset(f"n{(index + 4 * dice) % 20}" for index in (first, second))
                 table[(f"n{(odd + 4 * dice) % 20}", inputs)] += 1
@@ -55,8 +64,8 @@ def celements(devices):
     return found
 
 
-def differences(devices):
-    expected = planned()
+def differences(devices, plan=PLAN):
+    expected = planned(plan)
     problems = []
     for kind, table in celements(devices).items():
         for key in sorted(set(expected) | set(table), key=str):
@@ -98,6 +107,22 @@ def test_celements_follow_the_plan(schematic):
     devices = mos(spice.read_subckt(schematic, CELL))
     assert len(devices) == 292
     assert differences(devices) == []
+
+
+def test_two_celement_core_follows_the_earlier_table(schematic, tmp_path):
+    path = tmp_path / "exl_qnul2c.spice"
+    subprocess.run([sys.executable, str(ROOT / "cells" / "exl_qnulat_1" / "twocore.py"), str(path)], check=True,
+                   env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    devices = mos(spice.read_subckt(path, "exl_qnul2c"))
+    assert len(devices) == 292 - 80
+    assert differences(devices, TWO_C) == []
+    assert differences(devices) != []
+
+    # Everything but the C-elements and the DICE devices is as in exl_qnulat_1.
+    def stages(found):
+        return Counter(device for device in found
+                       if not (NODE.match(device[3]) and NODE.match(device[4])) and not re.match(r"^n\d+_c", device[3]))
+    assert stages(devices) == stages(mos(spice.read_subckt(schematic, CELL)))
 
 
 def test_swapped_inputs_are_found(schematic, tmp_path):

@@ -15,29 +15,32 @@ TABLE = {
 }
 
 # SIZES (W, L in um)
-# The core keeps sizes D of the plan's probes of the bare core, found with 6 fF of wiring on each even node
-# and 2 fF on each odd node.
-EVEN_P = (1.50, 0.13)
-EVEN_N = (0.80, 0.26)
-ODD_P = (0.42, 0.13)
+# From the storage study on the schematic with 6 fF of wiring on each even node and 2 fF on each odd node,
+# starting at sizes D of the plan's probes. A weak odd-node PMOS keeps the odd nodes of a DICE whose two even
+# nodes are struck from turning on the even NMOS devices that fight recovery, and no device is wider than the
+# 2.0 um that one row of the template holds.
+EVEN_P = (2.00, 0.13)
+EVEN_N = (1.00, 0.26)
+ODD_P = (0.20, 0.13)
 ODD_N = (0.30, 0.50)
 CELEMENT_P = (0.60, 0.13)
 CELEMENT_N = (0.30, 0.13)
+CORE = {"even_p": EVEN_P, "even_n": EVEN_N, "odd_p": ODD_P, "odd_n": ODD_N,
+        "celement_p": CELEMENT_P, "celement_n": CELEMENT_N}
 
-# The even-node devices at sizes D hold their nodes against any transmission gate of a sensible size. At the
-# slow corner, gates of 4.0 um from 6.0/4.0 um inverters left four nets unwritten, and writing the odd nodes
-# as well lost to the four C-elements on each. So every even-node device has a series device at the rail
-# that the DICE's own clock pair turns off while GATE is high, and the transmission gates meet no keeper.
-# The series devices are wider than those they serve, because they slow recovery: at the slow corner
-# 2.0/0.8 um gave 0.62 ns for the single n0 and 3.0/1.2 um 0.55 ns.
-HOLD_P = (3.00, 0.13)
-HOLD_N = (1.20, 0.13)
+# The even-node devices hold their nodes against any transmission gate of a sensible size. At the slow
+# corner, gates of 4.0 um from 6.0/4.0 um inverters left four nets unwritten at sizes D, and writing the odd
+# nodes as well lost to the four C-elements on each. So every even-node device has a series device at the
+# rail that the DICE's own clock pair turns off while GATE is high, and the transmission gates meet no keeper.
+# The series devices slow recovery, so they are as wide as the row allows on the PMOS side.
+HOLD_P = (2.00, 0.13)
+HOLD_N = (1.60, 0.13)
 
 # WRITE PATH
 # Each input inverter drives the two transmission gates of its DICE. These sizes write every storage net to
-# within 10 % of its rail in 0.84 ns at the slow corner with D from sg13g2_inv_1.
+# within 10 % of its rail in 0.81 ns at the slow corner with D from sg13g2_inv_1.
 WRITE_GATE = {"n": (0.80, 0.13), "p": (0.80, 0.13)}
-INPUT_INVERTER = {"n": (0.80, 0.13), "p": (1.20, 0.13)}
+INPUT_INVERTER = {"n": (0.80, 0.13), "p": (1.60, 0.13)}
 CLOCK_FIRST = {"n": (0.50, 0.13), "p": (0.75, 0.13)}
 CLOCK_SECOND = {"n": (0.74, 0.13), "p": (1.12, 0.13)}
 
@@ -51,12 +54,12 @@ def node(index):
     return f"n{index % NODES}"
 
 
-def celements():
-    """(odd node, first input, second input) for all 40 C-elements, in DICE order."""
+def celements(table=TABLE):
+    """(odd node, first input, second input) for every C-element, in DICE order."""
     rows = []
     for dice in range(DICE):
         shift = 4 * dice
-        for odd, pairs in TABLE.items():
+        for odd, pairs in table.items():
             for first, second in pairs:
                 rows.append((node(odd + shift), node(first + shift), node(second + shift)))
     return rows
@@ -67,7 +70,7 @@ def inverter(name, sizes, input_net, output_net):
             (f"MN_{name}", "n", *sizes["n"], output_net, input_net, "VSS")]
 
 
-def devices():
+def devices(table=TABLE, core=CORE):
     """Groups of (name, kind, w, l, drain, gate, source), each with its title."""
     groups = []
 
@@ -79,28 +82,28 @@ def devices():
             up = node(4 * dice + (offset - 1) % 4)
             down = node(4 * dice + (offset + 1) % 4)
             if offset % 2:
-                group.append((f"MP_N{index}", "p", *ODD_P, node(index), up, "VDD"))
-                group.append((f"MN_N{index}", "n", *ODD_N, node(index), down, "VSS"))
+                group.append((f"MP_N{index}", "p", *core["odd_p"], node(index), up, "VDD"))
+                group.append((f"MN_N{index}", "n", *core["odd_n"], node(index), down, "VSS"))
                 continue
             clock = dice + 1
-            group.append((f"MP_N{index}", "p", *EVEN_P, node(index), up, f"{node(index)}_h_p"))
+            group.append((f"MP_N{index}", "p", *core["even_p"], node(index), up, f"{node(index)}_h_p"))
             group.append((f"MP_H{index}", "p", *HOLD_P, f"{node(index)}_h_p", f"ck_p{clock}", "VDD"))
-            group.append((f"MN_N{index}", "n", *EVEN_N, node(index), down, f"{node(index)}_h_n"))
+            group.append((f"MN_N{index}", "n", *core["even_n"], node(index), down, f"{node(index)}_h_n"))
             group.append((f"MN_H{index}", "n", *HOLD_N, f"{node(index)}_h_n", f"ck_n{clock}", "VSS"))
         groups.append((f"DICE {dice + 1}", group))
 
     # C-ELEMENTS
     # The second input sits next to the output in both stacks.
     count = {}
-    for output, first, second in celements():
+    for output, first, second in celements(table):
         number = count.get(output, 0)
         count[output] = number + 1
         stem = f"{output}_c{number}"
         group = [
-            (f"MP_{stem.upper()}A", "p", *CELEMENT_P, f"{stem}_p", first, "VDD"),
-            (f"MP_{stem.upper()}B", "p", *CELEMENT_P, output, second, f"{stem}_p"),
-            (f"MN_{stem.upper()}A", "n", *CELEMENT_N, f"{stem}_n", first, "VSS"),
-            (f"MN_{stem.upper()}B", "n", *CELEMENT_N, output, second, f"{stem}_n"),
+            (f"MP_{stem.upper()}A", "p", *core["celement_p"], f"{stem}_p", first, "VDD"),
+            (f"MP_{stem.upper()}B", "p", *core["celement_p"], output, second, f"{stem}_p"),
+            (f"MN_{stem.upper()}A", "n", *core["celement_n"], f"{stem}_n", first, "VSS"),
+            (f"MN_{stem.upper()}B", "n", *core["celement_n"], output, second, f"{stem}_n"),
         ]
         groups.append((f"C-element {stem}: {first}, {second}", group))
 
@@ -140,9 +143,9 @@ HEADER = [
     "v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
     "T {Generated by cells/exl_qnulat_1/schematic.py from its C-element table and sizes; do not edit.} "
     "-300 -800 0 0 0.3 0.3 {}",
-    "T {The core has sizes D of the plan. Each even-node device has a series device at the rail (MP_H, MN_H) "
-    "that the DICE's clock pair turns off while GATE is high, because at sizes D no transmission gate of a "
-    "sensible size writes the even nodes against their keepers at the slow corner.} -300 -760 0 0 0.3 0.3 {}",
+    "T {The core has the sizes of the storage study. Each even-node device has a series device at the rail (MP_H, MN_H) "
+    "that the DICE's clock pair turns off while GATE is high, because no transmission gate of a sensible size "
+    "writes the even nodes against their keepers at the slow corner.} -300 -760 0 0 0.3 0.3 {}",
     "C {ipin.sym} -300 -480 0 0 {name=p1 lab=D}",
     "C {ipin.sym} -300 -440 0 0 {name=p2 lab=GATE}",
     "C {opin.sym} -300 -400 0 0 {name=p3 lab=Q}",

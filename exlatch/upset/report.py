@@ -1,0 +1,111 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy
+
+from exlatch import ngspice
+from exlatch.upset import runner, study
+from exlatch.upset.strike import UpsetError
+
+SIZES = {1: "singles", 2: "pairs", 3: "triples", 4: "quadruples"}
+
+
+def rows(results):
+    """(nets, stored, recovery, last) for every case of a results table, in name order."""
+    found = []
+    for name, (recovery, last) in sorted(results.items()):
+        nets, stored = study.parse(name)
+        found.append((nets, stored, recovery, last))
+    return found
+
+
+def slowest(entries):
+    """The slowest entry, one that never settles before any that does; None for no entries."""
+    if not entries:
+        return None
+    return max(entries, key=lambda entry: (entry[2] is None, entry[2] or 0.0))
+
+
+def classes(results):
+    """Per set size: cases, failures and the slowest case."""
+    table = {}
+    for entry in rows(results):
+        table.setdefault(len(entry[0]), []).append(entry)
+    return {size: (len(entries), sum(study.failed(entry[2]) for entry in entries), slowest(entries))
+            for size, entries in sorted(table.items())}
+
+
+def spans(results):
+    """Failures by the number of DICE cells their set reaches, q_n counted apart."""
+    table = {}
+    for nets, stored, recovery, last in rows(results):
+        if study.failed(recovery):
+            key = (len(study.dice(nets)), "q_n" in nets)
+            table[key] = table.get(key, 0) + 1
+    return dict(sorted(table.items()))
+
+
+def describe(entry):
+    if entry is None:
+        return "none"
+    nets, stored, recovery, last = entry
+    time = "still out" if recovery is None else f"{recovery * 1e9:.3f} ns"
+    return f"{time} ({study.name(nets, stored)}, {last} last)"
+
+
+def summary(label, results):
+    lines = [f"## {label}", "", f"{len(results)} cases, "
+             f"{sum(study.failed(recovery) for recovery, _ in results.values())} past 1.0 ns or still out", "",
+             "| sets | cases | failed | slowest |", "|---|---|---|---|"]
+    for size, (count, failures, entry) in classes(results).items():
+        lines.append(f"| {SIZES.get(size, size)} | {count} | {failures} | {describe(entry)} |")
+    table = spans(results)
+    if table:
+        lines += ["", "| DICE reached | with q_n | failed |", "|---|---|---|"]
+        lines += [f"| {count} | {'yes' if output else 'no'} | {failures} |"
+                  for (count, output), failures in table.items()]
+        lines += ["", "Failing cases:", ""]
+        lines += [f"- {describe(entry)}" for entry in rows(results) if study.failed(entry[2])]
+    return lines + [""]
+
+
+def trace(root, case, step=50e-12):
+    """Every storage net of one case at each step from the strike, in volts, for reading a mechanism."""
+    path, instance = study.waves(root, case)
+    prefix = f"v(xc{instance}."
+    with path.open() as stream:
+        names = stream.readline().split()
+    vectors = [name for name in names[1:] if name.startswith(prefix) or name == f"v(c{instance}_q)"]
+    if not vectors:
+        raise UpsetError(f"{path} holds no vector of instance {instance}")
+    waves = ngspice.read_waves(path, names[1:])
+    labels = [vector[len(prefix):-1] if vector.startswith(prefix) else "Q" for vector in vectors]
+    lines = [f"{case} from {path}", "  ns   " + " ".join(f"{label:>5}" for label in labels)]
+    moment = runner.STRIKE
+    while moment <= runner.STRIKE + runner.WINDOW + 1e-15:
+        values = [numpy.interp(moment, waves["time"], waves[vector]) for vector in vectors]
+        lines.append(f"{(moment - runner.STRIKE) * 1e9:5.2f}  " + " ".join(f"{value:5.2f}" for value in values))
+        moment += step
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m exlatch.upset.report")
+    parser.add_argument("results", type=Path, nargs="+", help="results files, or a run folder with --trace")
+    parser.add_argument("--trace", help="print the waves of this case from the run folder given")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.trace:
+            print("\n".join(trace(arguments.results[0], arguments.trace)))
+            return 0
+        for path in arguments.results:
+            print("\n".join(summary(str(path), study.read(path))))
+    except (UpsetError, ngspice.SimulationError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
