@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy
 import pytest
 
+import conftest
 from exlatch import netlist, ngspice, spice
+from exlatch.upset import runner
 
 CELL = "exl_qnulat_1"
 
@@ -233,4 +235,17 @@ def test_write_slow_corner_through_kit_inverter(schematic, tmp_path, value):
             voltage = waves[vector][point]
             if abs(voltage - right) > 0.1 * vdd:
                 failures.append(f"{phase}: {net} is {voltage:.3f} V, expected {right:.2f} V")
+
+    # WRITE TIME
+    window = time <= OPEN[1] + TRANSPARENT
+    settled = {}
+    for net in STORAGE + ["Q"]:
+        vector = "v(q)" if net == "Q" else f"v(xdut.{net})"
+        right = (value if net == "Q" else level(net, value)) * vdd
+        settled[net] = runner.settling(time[window], waves[vector][window], right, 0.1 * vdd, OPEN[1])
+    if None not in settled.values():
+        last = max(settled, key=settled.get)
+        conftest.REPORTS.append((f"{CELL} write of {value} at {CORNER}",
+                                 [f"every storage net and Q within 10 % of its rail {(settled[last] - OPEN[1]) * 1e9:.3f} ns "
+                                  f"after GATE rises ({last} last)"]))
     assert not failures, "\n".join(failures)

@@ -3,7 +3,7 @@ from collections import Counter
 import pytest
 
 from exlatch import ngspice
-from exlatch.upset import charge, report, runner, study
+from exlatch.upset import charge, qnulat, report, runner, study
 from exlatch.upset.strike import UpsetError
 
 PICO = 1e-12
@@ -248,3 +248,79 @@ def test_recovery_just_past_the_limit_reads_back_failed(tmp_path):
     found = study.read(write(tmp_path, [study.line(late)]))
     assert not late.recovered
     assert study.failed(found["n0@1"][0])
+
+
+# FAILURE CLASSES
+
+def levels(stored, vdd=1.2):
+    table = {net: (level if stored else 1 - level) * vdd for net, level in qnulat.levels().items()}
+    return table
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_ending_overwritten_when_q_holds_the_other_value(stored):
+    end = levels(1 - stored)
+    assert report.ending(end, end, stored, 1.2) == "overwritten"
+    end["Q"] = (1 - stored) * 1.2 + (0.13 if stored else -0.13)
+    assert report.ending(end, end, stored, 1.2) != "overwritten"
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+@pytest.mark.parametrize("value, moved, kind", [
+    (0.6, 0.0, "held between the rails"),
+    (0.31, 0.0, "held between the rails"),
+    (0.29, 0.0, "still moving"),
+    (0.89, 0.0, "held between the rails"),
+    (0.91, 0.0, "still moving"),
+    (0.6, 0.05, "held between the rails"),
+    (0.6, 0.07, "still moving"),
+])
+def test_ending_of_a_net_between_the_rails(stored, value, moved, kind):
+    end, before = levels(stored), levels(stored)
+    end["n7"], before["n7"] = value, value + moved
+    assert report.ending(end, before, stored, 1.2) == kind
+
+
+def test_class_table_counts_by_class_and_span():
+    classes = {"n0,n2,n4,n6@0": "overwritten", "n0,n2,n4,n6@1": "overwritten", "n0,n4,n8@1": "late",
+               "n0,q_n@0": "late"}
+    table = report.class_table(classes)
+    assert "| late | 1 | yes | 1 | n0,q_n@0 |" in table
+    assert "| late | 3 | no | 1 | n0,n4,n8@1 |" in table
+    assert "| overwritten | 2 | no | 2 | n0,n2,n4,n6@0, n0,n2,n4,n6@1 |" in table
+
+
+# NARROWING
+
+def test_narrowing_runs_only_the_cases_failing_at_the_least_failing_charge():
+    thresholds = {"a@0": 30 * FEMTO, "b@0": 60 * FEMTO, "c@0": 90 * FEMTO}
+    calls = []
+
+    def run(charge, suspects):
+        calls.append((round(charge * 1e15, 3), sorted(suspects)))
+        return {name for name in suspects if charge > thresholds[name]}
+
+    failures, known = charge.narrowing(run, list(thresholds))
+    low, high = charge.bisect(failures, report=quiet)
+    assert low <= 30 * FEMTO < high and high - low <= charge.RESOLUTION
+    assert all(charge_run != 100.0 for charge_run, _ in calls)
+    assert calls[0] == (10.0, ["a@0", "b@0", "c@0"])
+    assert calls[1] == (55.0, ["a@0", "b@0", "c@0"])
+    assert all(suspects == ["a@0"] for _, suspects in calls[2:])
+
+
+def test_narrowing_keeps_the_suspects_after_a_pass():
+    def run(charge, suspects):
+        return {name for name in suspects if charge > 70 * FEMTO and name == "b@0"}
+
+    failures, known = charge.narrowing(run, ["a@0", "b@0"])
+    assert failures(55 * FEMTO) == set()
+    assert failures(80 * FEMTO) == {"b@0"}
+    assert failures(75 * FEMTO) == {"b@0"}
+    assert known[100 * FEMTO] == {"a@0", "b@0"}
+
+
+def test_narrowing_refuses_a_case_it_did_not_give():
+    failures, _ = charge.narrowing(lambda charge, suspects: {"x@0"}, ["a@0"])
+    with pytest.raises(UpsetError, match="not given"):
+        failures(50 * FEMTO)

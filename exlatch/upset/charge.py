@@ -37,6 +37,28 @@ def bisect(failures, low=LOW, high=HIGH, resolution=RESOLUTION, report=print):
     return low, high
 
 
+def narrowing(run, names, high=HIGH):
+    """failures(charge) for bisect that runs only the cases failing at the least charge that failed so far.
+
+    A case that recovers at one charge is taken to recover at every smaller one, and the names given are those
+    that fail at the high end."""
+    suspects = list(names)
+    known = {high: set(names)}
+
+    def failures(charge):
+        if charge not in known:
+            least = min(value for value, failing in known.items() if failing)
+            found = run(charge, list(suspects))
+            if not found <= set(suspects):
+                raise UpsetError(f"a run at {charge * 1e15:.2f} fC returned cases it was not given")
+            known[charge] = found
+            if found and charge < least:
+                suspects[:] = [name for name in suspects if name in found]
+        return known[charge]
+
+    return failures, known
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m exlatch.upset.charge")
     parser.add_argument("netlist", type=Path)
@@ -55,21 +77,18 @@ def main(argv=None):
         if not names:
             print(f"{arguments.cell} {arguments.corner}: every case recovers at {HIGH * 1e15:.2f} fC a net")
             return 0
-        known = {}
-
-        def failures(charge):
-            if charge in known:
-                return known[charge]
+        def run(charge, suspects):
             todo = []
-            for name in names:
+            for name in suspects:
                 nets, stored = study.parse(name)
                 todo.append(runner.Case(name, stored, cell.upsetting(nets, stored, charge)))
             folder = arguments.out / f"{arguments.corner}_{charge * 1e15:.2f}fC"
-            results = study.study(cell, todo, arguments.corner, folder, folder.parent / f"{folder.name}.txt", arguments.jobs,
-                                  [f"{arguments.cell} from {arguments.netlist}, {arguments.corner}, "
-                                   f"{charge * 1e15:.2f} fC a net, {len(todo)} cases"])
-            known[charge] = {name for name in names if study.failed(results[name][0])}
-            return known[charge]
+            results = study.study(cell, todo, arguments.corner, folder, folder.parent / f"{folder.name}.txt",
+                                  arguments.jobs, [f"{arguments.cell} from {arguments.netlist}, {arguments.corner}, "
+                                                   f"{charge * 1e15:.2f} fC a net, {len(todo)} cases"])
+            return {name for name in suspects if study.failed(results[name][0])}
+
+        failures, known = narrowing(run, names, HIGH)
 
         # Below the range is a result too, not a failed run.
         if failures(LOW):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 
 from exlatch import ngspice
-from exlatch.upset import runner, study
+from exlatch.upset import qnulat, runner, study
 from exlatch.upset.strike import UpsetError
 
 SIZES = {1: "singles", 2: "pairs", 3: "triples", 4: "quadruples"}
@@ -90,14 +90,73 @@ def trace(root, case, step=50e-12):
     return lines
 
 
+# FAILURE CLASSES
+MIDDLE = (0.25, 0.75)          # of VDD, a net held between the rails
+STILL = 0.05                   # of VDD, the most a held net moves over the last 0.3 ns
+
+
+def ending(end, before, stored, vdd):
+    """The class of a case still out when the window closes, from every net's voltage then and 0.3 ns before."""
+    if abs(end["Q"] - (1 - stored) * vdd) <= runner.BAND * vdd:
+        return "overwritten"
+    for net, value in end.items():
+        if MIDDLE[0] * vdd < value < MIDDLE[1] * vdd and abs(value - before[net]) < STILL * vdd:
+            return "held between the rails"
+    return "still moving"
+
+
+def classify(root, results, vdd):
+    """Each failing case's class: late if it settled after the limit, else its ending."""
+    classes = {}
+    for name, (recovery, _) in sorted(results.items()):
+        if not study.failed(recovery):
+            continue
+        if recovery is not None:
+            classes[name] = "late"
+            continue
+        path, instance = study.waves(root, name)
+        with path.open() as stream:
+            vectors = stream.readline().split()[1:]
+        waves = ngspice.read_waves(path, vectors)
+        time = waves["time"]
+        nets = {net: f"v(xc{instance}.{net.lower()})" for net in qnulat.STORAGE}
+        nets["Q"] = f"v(c{instance}_q)"
+        missing = [vector for vector in nets.values() if vector not in waves]
+        if missing:
+            raise UpsetError(f"{path} lacks {', '.join(missing[:3])}")
+        end = {net: float(waves[vector][-1]) for net, vector in nets.items()}
+        before = {net: float(numpy.interp(time[-1] - 0.3e-9, time, waves[vector])) for net, vector in nets.items()}
+        classes[name] = ending(end, before, study.parse(name)[1], vdd)
+    return classes
+
+
+def class_table(classes):
+    """Cases per class and DICE span, with the first two of each."""
+    table = {}
+    for name, kind in classes.items():
+        nets, _ = study.parse(name)
+        table.setdefault((kind, len(study.dice(nets)), "q_n" in nets), []).append(name)
+    lines = ["| class | DICE reached | with q_n | cases | for example |", "|---|---|---|---|---|"]
+    for (kind, span, output), names in sorted(table.items()):
+        lines.append(f"| {kind} | {span} | {'yes' if output else 'no'} | {len(names)} | {', '.join(names[:2])} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m exlatch.upset.report")
     parser.add_argument("results", type=Path, nargs="+", help="results files, or a run folder with --trace")
     parser.add_argument("--trace", help="print the waves of this case from the run folder given")
+    parser.add_argument("--classes", action="store_true", help="class every failing case from its waves")
     arguments = parser.parse_args(argv)
     try:
         if arguments.trace:
             print("\n".join(trace(arguments.results[0], arguments.trace)))
+            return 0
+        if arguments.classes:
+            for path in arguments.results:
+                vdd = ngspice.corner(path.stem).vdd
+                table = class_table(classify(path.with_suffix(""), study.read(path), vdd))
+                print("\n".join([f"## {path}", ""] + table + [""]))
             return 0
         for path in arguments.results:
             print("\n".join(summary(str(path), study.read(path))))
