@@ -38,12 +38,12 @@ exl_dicelat_1 is the plain DICE latch against which the QNU latch will be measur
 
 The layouts are drawn by Python scripts from five KLayout PCells of our own: Stack, TransmissionGate, ClockedInverter, CElement and GuardRingFrame. The gallery cell exl_pcells places them over their options and is judged by signoff as a block. It holds 150 devices in 25 frames, among them four C-elements and four clocked inverters, and is clean in signoff's ``drc`` and ``lvs`` checks. So far ClockedInverter and CElement are placed only in the gallery. The routed block exl_hitreg holds nine DICE latches, buffers, an inverter and both tie cells. It stays open in ``signoff/pending`` until the QNU cells, the clock gate and the clock mux join it. Its other row there is for the constant ID outputs, which ``logic`` cannot judge and ``tests/test_hitreg.py`` checks instead.
 
-The QNU latch exl_qnulat_1 is proven on its schematic but not drawn, so it has no layout, LEF, Liberty or Verilog yet. The flip-flop exl_qnudff_1, the clock gate exl_icg_1, the clock mux exl_gfcmux_1, the hardening benches and study, and the cut-feedback fault are not built yet. Each of them has a row in ``signoff/pending``.
+The QNU latch exl_qnulat_1 is proven on its schematic but not drawn, so it has no layout, LEF, Liberty or Verilog yet. The flip-flop exl_qnudff_1, the clock gate exl_icg_1, the clock mux exl_gfcmux_1, the hardening benches on extracted netlists, and the cut-feedback fault are not built yet. Each of them has a row in ``signoff/pending``. The storage study of exl_qnulat_1 has run on its schematic (``doc/hardening.md``), and its whole list has not.
 
 QNU latch on its schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``cells/exl_qnulat_1/schematic.py`` generates ``cells/exl_qnulat_1/exl_qnulat_1.sch`` from the C-element table and the sizes. The schematic is committed, and signoff's ``[[rebuilt]]`` check compares it with a fresh copy. The core keeps sizes D of the bare-core probes. The cell has 292 devices.
+``cells/exl_qnulat_1/schematic.py`` generates ``cells/exl_qnulat_1/exl_qnulat_1.sch`` from the C-element table and the sizes. The schematic is committed, and signoff's ``[[rebuilt]]`` check compares it with a fresh copy. The storage study on the schematic chose the core sizes, starting from sizes D of the bare-core probes (``doc/hardening.md``). The cell has 292 devices.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +54,10 @@ QNU latch on its schematic
      - W/L (um)
    * - five DICE cells, n0 to n19
      - 40
-     - even-node PMOS 1.50/0.13 and NMOS 0.80/0.26, odd-node PMOS 0.42/0.13 and NMOS 0.30/0.50
+     - even-node PMOS 2.00/0.13 and NMOS 1.00/0.26, odd-node PMOS 0.20/0.13 and NMOS 0.30/0.50
    * - series devices at the rails of the even-node DICE devices (S1)
      - 20
-     - PMOS 3.00/0.13, NMOS 1.20/0.13
+     - PMOS 2.00/0.13, NMOS 1.60/0.13
    * - 40 C-elements, four on each odd node
      - 160
      - PMOS 0.60/0.13, NMOS 0.30/0.13
@@ -66,7 +66,7 @@ QNU latch on its schematic
      - 0.80/0.13 both devices
    * - six input inverters, one per DICE and one for the output stage
      - 12
-     - PMOS 1.20/0.13, NMOS 0.80/0.13
+     - PMOS 1.60/0.13, NMOS 0.80/0.13
    * - six local clock pairs, one per DICE and one for the output stage
      - 24
      - PMOS 0.75/0.13 and 1.12/0.13, NMOS 0.50/0.13 and 0.74/0.13
@@ -84,7 +84,7 @@ Each odd node reads the eight even nodes of the other four DICE once, two at a t
 
 Strikes are run by ``exlatch/upset/``. A strike is a double-exponential current with a rise time of 5 ps and a fall time of 50 ps. Its direction is set by the collecting diffusion, which is read from the netlist's devices (n+ pulls the net down, p+ pulls it up). Every case is its own instance of the cell in a shared ngspice run, ten cases to a run. The cell is written at the operating point with GATE high. GATE falls at 0.3 ns, D turns against the stored value at 0.4 ns, and the strike comes at 0.6 ns and is followed for 1.5 ns. Recovery time runs from the strike until the last storage net and Q are back within 10 % of VDD of their right rails. A case still out when the window closes is counted as not recovered and does not stop the run. The maximum step is 20 ps, because 2 ps moved no recovery time of twenty cases at the slow corner by more than 3 ps.
 
-The CI subset in ``tests/test_qnulat_upset.py`` strikes the schematic with estimated wiring of 6 fF on each even node and 2 fF on each odd node, at both corners, at both stored values and with 100 fC per net. A set of several nets is struck from the side that pushes each net off its level. It holds 158 cases a corner:
+The CI subset in ``tests/test_qnulat_upset.py`` strikes the schematic with estimated wiring of 6 fF on each even node and 2 fF on each odd node, at both corners, at both stored values and with 100 fC per net. A set of several nets is struck from the side that pushes each net off its level. It holds 166 cases a corner:
 
 - every single of n0 to n19 and q_n, from each diffusion side the net has
 - the pairs (n0, n2) and (n1, n3) of every DICE, in that DICE's indices
@@ -92,8 +92,9 @@ The CI subset in ``tests/test_qnulat_upset.py`` strikes the schematic with estim
 - n0, n4, n8, n12 and n2, n6, n10, n14 of second review case 1
 - the node sets of "Latch resilient to quadruple-node upsets", sections 4.4 and 5.3, in our names (the thesis's Q is our q_n)
 - the quadruples (n0, n2, n4, n16), (n0, n2, n6, n8) and (n0, n2, n8, n10), which failed in earlier probes of the bare core
+- one two-DICE set of each failure class of the storage study, (n1, n2, n5, n7), (n0, n2, n16, n19), (n0, n2, n4, n7) and (n0, n2, n5, n6)
 
-The clean-clone ``.ci/run`` of 17f268c gave these results.
+The test pinned to one core on the tree of 5da43ad, with the four class sets added, gave these results.
 
 .. list-table::
    :header-rows: 1
@@ -106,19 +107,19 @@ The clean-clone ``.ci/run`` of 17f268c gave these results.
      - Worst triple
      - Worst quadruple
    * - typ_1p20V_25C
-     - 158 of 158
+     - 166 of 166
      - 0.400 ns (q_n)
-     - 0.438 ns (n1, n3)
-     - 0.478 ns (n0, n2, n12)
-     - 0.643 ns (n0, n2, n4, n6)
+     - 0.435 ns (n1, n3)
+     - 0.470 ns (n0, n1, n2)
+     - 0.604 ns (n1, n2, n5, n7)
    * - slow_1p08V_125C
-     - 155 of 158
-     - 0.554 ns (n0)
-     - 0.636 ns (n0, n2)
-     - 0.721 ns (n0, n2, n12)
-     - 1.093 ns (n0, n2, n8, n12)
+     - 166 of 166
+     - 0.539 ns (q_n)
+     - 0.629 ns (n1, n3)
+     - 0.672 ns (n0, n1, n2)
+     - 0.895 ns (n1, n2, n5, n7)
 
-The three misses at the slow corner are late, not stuck, and all have the even nodes at 1. They are n0, n2, n4, n6 (1.043 ns), n0, n2, n8, n10 (1.041 ns) and n0, n2, n8, n12 (1.093 ns). Each stands in ``signoff/pending`` as a ``release:qnul_subset:slow_1p08V_125C:...`` row, and the test fails when the misses and those rows differ in either direction. With the same wiring, the probes of the bare core at sizes D gave 0.43, 0.56 and 0.61 ns for the worst single, pair and triple at the slow corner and 0.92 ns for the slowest two-DICE quadruple, with no failure. The full cell, with its series devices, transmission gates and output stage, is about 0.1 ns slower in every class. Further sizing is left to the storage study.
+At sizes D three quadruples were late at the slow corner, n0, n2, n4, n6 (1.043 ns), n0, n2, n8, n10 (1.041 ns) and n0, n2, n8, n12 (1.093 ns), all with the even nodes at 1. The storage study sized the core until every case of its list recovered at both corners, and the rows of those misses left ``signoff/pending``. A miss of the subset would again stand there as a ``release:qnul_subset:CORNER:CASE`` row, and the test fails when the misses and those rows differ in either direction.
 
 Template
 ~~~~~~~~
@@ -277,7 +278,7 @@ Five more cases were found later by reading the architecture against the specifi
      - In the QNU core, a strike that raises n0, n4, n8 and n12 while the even nodes hold 0 makes CE1, CE5, CE10 and CE14 pull n1, n5, n9 and n13 low. Their DICE PMOS devices and the other C-elements cannot pull them back, so the struck nodes never discharge and both output clocked inverters drive q_n wrong.
      - Yes, for the table of that time, by switch-level reasoning and in the probe of row 2.1.
      - Before exl_qnulat_1 is laid out, an exhaustive switch-level search over every set of up to four storage nodes finds no self-holding upset, and the storage list runs on the schematic at both corners. The C-element feedback is changed until both pass.
-     - The CI subset of exl_qnulat_1 strikes this set and n2, n6, n10, n14 at both stored values. n0, n4, n8, n12 recovers at both corners in 0.48 to 0.75 ns, so review2:1 is closed. The switch-level search is not written, and the storage list is not run yet (``release:storage_study``).
+     - The CI subset of exl_qnulat_1 strikes this set and n2, n6, n10, n14 at both stored values. n0, n4, n8, n12 recovers at both corners in 0.48 to 0.75 ns, so review2:1 is closed. The switch-level search is not written. The storage study (``doc/hardening.md``) recovers every rotation-distinct set of up to four of n0 to n19 and every set with q_n at both corners, and the whole list is not run yet (``release:storage_study``).
    * - 2
      - In the clock mux, S can return during a switch after CLK1's first stage has sampled a request but before CLK0 samples the change. Both sides then turn on and X merges CLK0 and CLK1 into one long high or a very short low.
      - Yes, by reading.
@@ -319,19 +320,19 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
      - The probe failed 86 of the 2,478 cases, all quadruples, among them n0, n4, n8, n12 with the even nodes at 0. Any table in which every C-element pairs two first or two second even nodes of their DICE holds ten such sets at any sizes.
      - high
      - The table is no longer of that kind, and each odd node reads the eight even nodes of the other four DICE once through four C-elements (2.2).
-     - The structural and rotation tests of ``tests/test_qnulat_schematic.py`` hold the schematic to the table. The CI subset strikes both sets of case 1, and they recover at both corners. The storage list is not run yet.
+     - The structural and rotation tests of ``tests/test_qnulat_schematic.py`` hold the schematic to the table. The CI subset strikes both sets of case 1, and they recover at both corners. The storage study recovers every case of its list at both corners (``doc/hardening.md``).
    * - 2.2
      - No two-C-element table recovers every quadruple
      - At 100 fC a struck node stays near 2.2 V for about 200 ps, so a C-element with both inputs struck overpowers the right one and flips a second DICE. A mixed table at the best sizes found failed 39 of the 2,478 cases, all quadruples. A third C-element per odd node, or C-elements on the even nodes, failed 45 at best.
      - high
      - Four C-elements on each odd node, 40 in the core. The storage list stays the release gate, and the layout keeps every set that still fails out of reach of one strike.
-     - The CI subset recovers every case at the typical corner and all but three late quadruples at the slow corner. The storage list (``release:storage_study``), the layout of exl_qnulat_1 and its spacing tool are not built yet.
+     - The storage study ran the mixed two-C-element table beside the cell. At the best sizes found for it, it failed 252 of the 2,478 rotation-distinct cases at the typical corner and 2,153 at the slow corner, where even single strikes on n0 and n2 take more than 1.0 ns. The cell at its chosen sizes recovers every case of its study list at both corners (``doc/hardening.md``). The whole list (``release:storage_study``), the layout of exl_qnulat_1 and its spacing tool are not built yet.
    * - 3.1
      - A thesis quadruple and slow-corner triples failed
      - In the two-C-element core the set n0, n2, n4, n6 of "Latch resilient to quadruple-node upsets", section 5.3, failed at both stored values and both corners. At the slow corner (n0, n6, n8) and (n0, n6, n18) failed as well.
      - high
      - A failing set stays in its list and is a listed miss in ``signoff/pending``. The claim of the cell is stated per corner from the storage list, and the layout keeps failing sets apart, as the spacing tool measures.
-     - The CI subset holds the thesis's sets and fails when its misses and the listed rows differ. n0, n2, n4, n6 recovers at the typical corner and is a listed miss at the slow corner (1.043 ns, even nodes at 1). The two triples are only in the storage list, which is not run yet. The layout and the spacing tool are not built yet.
+     - The CI subset holds the thesis's sets and fails when its misses and the listed rows differ. n0, n2, n4, n6 recovered late at the slow corner at sizes D (1.043 ns, even nodes at 1) and recovers at both corners at the chosen sizes. The storage study recovers (n0, n6, n8) and (n0, n6, n18), and every other set of its list, at both corners. The layout and the spacing tool are not built yet.
    * - 3.4
      - Cutting one C-element is not caught
      - In the two-C-element core a single cut C-element only slowed recovery, and no feedback case separated it without failing the intact latch at the slow corner with estimated wiring.
@@ -343,7 +344,7 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
      - Each even node drives eight C-element inputs and about 6 fF of wire. At the first sizes tried, with 6 fF on each even node and 2 fF on each odd node, n0 settled in 0.93 ns at the slow corner, (n0, n2) in 1.02 ns and n0, n2, n4, n6 in 1.17 ns.
      - high
      - Schematic runs carry the estimated wiring until the extracted cell gives its own. Sizing aims at 0.8 ns or less at the slow corner for every single, pair and triple, which sizes D met on the bare core.
-     - The CI subset carries the wiring and reports every recovery time. At the slow corner the worst single, pair and triple take 0.554, 0.636 and 0.721 ns. The recovery times of the storage study and ``qnul_recovery`` on the extracted cell are not built yet.
+     - The storage study carries the wiring. At the slow corner the slowest single, pair and triple of its list take 0.539, 0.666 and 0.733 ns, and the slowest quadruple 0.895 ns (``doc/hardening.md``). ``qnul_recovery`` on the extracted cell is not built yet.
    * - 4.2
      - The feedback list flipped the whole core
      - The list took the two even nodes of x's DICE and one input of each of two of x's C-elements, which spans three DICE. For n1, the set n0, n2, n4, n12 with the even nodes at 1 left all twenty nodes wrong at 3 ns, so the fault could not turn its row from pass to fail.
@@ -390,5 +391,5 @@ Two faults were measured on exl_dicelat_1 after it was built and one on the sche
    * - S1
      - Even nodes of exl_qnulat_1 not written
      - At sizes D the ten transmission gates could not write the even nodes at the slow corner. Gates of 4.0 um from input inverters of 6.0/4.0 um (PMOS/NMOS width) still left four nets unwritten. Ten more gates that wrote the odd nodes as well lost to the four C-elements on each odd node.
-     - Each even-node DICE device has a series device at its rail (PMOS 3.00/0.13, NMOS 1.20/0.13), which the DICE's own local clock pair turns off while GATE is high, so the write meets no keeper. The gates are then 0.80/0.80 um and the input inverters 1.20/0.80 um. The series devices slow recovery and are therefore wider than the devices they serve. In the sizing runs a single strike on n0 at the slow corner recovered in 0.62 ns with series devices of 2.0/0.8 um and in 0.55 ns with 3.0/1.2 um.
-     - ``tests/test_qnulat_schematic.py`` writes 0 and 1 at the slow corner with D driven by the kit's sg13g2_inv_1. It requires n0 to n19, q_n and Q within 10 % of their rails 50 ps before GATE falls and 1 ns after. In the sizing runs every storage net and Q was written to within 10 % of its rail in 0.84 ns.
+     - Each even-node DICE device has a series device at its rail, which the DICE's own local clock pair turns off while GATE is high, so the write meets no keeper. The series devices slow recovery. In the first sizing runs a single strike on n0 at the slow corner recovered in 0.62 ns with series devices of 2.0/0.8 um and in 0.55 ns with 3.0/1.2 um. The storage study then set them to PMOS 2.00/0.13 and NMOS 1.60/0.13, because one row of the template holds 2.0 um, and set the input inverters to 1.60/0.80 um and kept the gates at 0.80/0.80 um.
+     - ``tests/test_qnulat_schematic.py`` writes 0 and 1 at the slow corner with D driven by the kit's sg13g2_inv_1. It requires n0 to n19, q_n and Q within 10 % of their rails 50 ps before GATE falls and 1 ns after, and prints the time at which the last of them settles after GATE rises. At the sizes of 99c6f72 that was 0.81 ns (n10, writing 0).

@@ -28,6 +28,10 @@ THESIS = (
 REVIEW = (("n0", "n4", "n8", "n12"), ("n2", "n6", "n10", "n14"))
 PROBED = (("n0", "n2", "n4", "n16"), ("n0", "n2", "n6", "n8"), ("n0", "n2", "n8", "n10"))
 
+# One two-DICE set of each failure class of the storage study: a DICE flipped whole in exl_qnulat_1 at sizes D,
+# and the late, still moving and held classes of the two-C-element core (its overwritten set is a thesis set).
+CLASSES = (("n1", "n2", "n5", "n7"), ("n0", "n2", "n16", "n19"), ("n0", "n2", "n4", "n7"), ("n0", "n2", "n5", "n6"))
+
 
 def levels():
     """Each storage net's level while Q holds 1: the even nodes and q_n low, the odd nodes high."""
@@ -51,7 +55,7 @@ def subset_sets():
         sets.append((f"n{4 * dice}", f"n{4 * dice + 2}"))
         sets.append((f"n{4 * dice + 1}", f"n{4 * dice + 3}"))
     sets += [("n0", "n2", net) for net in N1_INPUTS]
-    sets += list(REVIEW) + list(THESIS) + list(PROBED)
+    sets += list(REVIEW) + list(THESIS) + list(PROBED) + list(CLASSES)
     unique = []
     for nets in sets:
         if frozenset(nets) not in {frozenset(item) for item in unique}:

@@ -50,16 +50,16 @@ exl_qnulat_1 is a latch, transparent while GATE is high, with ports D, GATE, Q, 
 
 | part | devices | W/L (um) |
 |---|---|---|
-| DICE devices on the even nodes | 20 | PMOS 1.50/0.13, NMOS 0.80/0.26 |
-| clocked series devices under them | 20 | PMOS 3.00/0.13, NMOS 1.20/0.13 |
-| DICE devices on the odd nodes | 20 | PMOS 0.42/0.13, NMOS 0.30/0.50 |
+| DICE devices on the even nodes | 20 | PMOS 2.00/0.13, NMOS 1.00/0.26 |
+| clocked series devices under them | 20 | PMOS 2.00/0.13, NMOS 1.60/0.13 |
+| DICE devices on the odd nodes | 20 | PMOS 0.20/0.13, NMOS 0.30/0.50 |
 | C-elements | 160 | PMOS 0.60/0.13, NMOS 0.30/0.13 |
 | transmission gates on the even nodes | 20 | PMOS 0.80/0.13, NMOS 0.80/0.13 |
-| input inverters (d_n1 to d_n6) | 12 | PMOS 1.20/0.13, NMOS 0.80/0.13 |
+| input inverters (d_n1 to d_n6) | 12 | PMOS 1.60/0.13, NMOS 0.80/0.13 |
 | local clock pairs (ck_n1 to ck_n6, ck_p1 to ck_p6) | 24 | PMOS 0.75 and 1.12, NMOS 0.50 and 0.74, L 0.13 |
 | output transmission gate, two clocked inverters on (n1, n9) and (n5, n13), output inverter | 16 | see the schematic |
 
-The core devices keep the sizes (D) that earlier probes of the bare core chose with the estimated wiring. At those sizes the even-node devices hold their nodes against any transmission gate of a sensible size at the slow corner: gates of 4.0 um from 6.0/4.0 um inverters still left four nets unwritten, and writing the odd nodes too lost to the four C-elements on each. So each even-node device has a series device at its rail, which the DICE's own clock pair turns off while GATE is high. The transmission gates then meet no keeper, and a struck clock pair still reaches one DICE only. `tests/test_qnulat_schematic.py` writes 0 and 1 at the slow corner with D driven by the kit's sg13g2_inv_1, and every storage net and Q is within 10 % of its rail 50 ps before GATE falls, after a 1 ns transparent phase, and 1 ns after it falls. The last net settles 0.84 ns after GATE rises. The same file compares every C-element of the netlist with the table above and checks that the core maps onto itself when every node index moves by 4.
+The storage study on the schematic chose the core sizes, starting from sizes D of earlier probes of the bare core (doc/hardening.md). The even-node devices hold their nodes against any transmission gate of a sensible size at the slow corner: at sizes D, gates of 4.0 um from 6.0/4.0 um inverters still left four nets unwritten, and writing the odd nodes too lost to the four C-elements on each. So each even-node device has a series device at its rail, which the DICE's own clock pair turns off while GATE is high. The transmission gates then meet no keeper, and a struck clock pair still reaches one DICE only. `tests/test_qnulat_schematic.py` writes 0 and 1 at the slow corner with D driven by the kit's sg13g2_inv_1, and every storage net and Q is within 10 % of its rail 50 ps before GATE falls, after a 1 ns transparent phase, and 1 ns after it falls. The last net settles 0.81 ns after GATE rises. The same file compares every C-element of the netlist with the table above and checks that the core maps onto itself when every node index moves by 4.
 
 ### Strike runner
 
@@ -69,23 +69,32 @@ The maximum step is 20 ps. Against 2 ps it moved no recovery time of twenty case
 
 ### CI subset
 
-`tests/test_qnulat_upset.py` runs 158 cases at each corner on the schematic with the estimated wiring, 100 fC on each struck net, both stored values:
+`tests/test_qnulat_upset.py` runs 166 cases at each corner on the schematic with the estimated wiring, 100 fC on each struck net, both stored values:
 
 - every single of n0 to n19 and q_n, from each diffusion side;
 - the pairs (n0, n2) and (n1, n3) of every DICE;
 - the feedback triples of n1: n0, n2 and one input of one of n1's C-elements;
 - the sets n0, n4, n8, n12 and n2, n6, n10, n14;
 - the node sets of "Latch resilient to quadruple-node upsets", sections 4.4 and 5.3, whose output node Q is our q_n;
-- the quadruples n0, n2, n4, n16, n0, n2, n6, n8 and n0, n2, n8, n10.
+- the quadruples n0, n2, n4, n16, n0, n2, n6, n8 and n0, n2, n8, n10;
+- one two-DICE set of each failure class of the storage study (n1, n2, n5, n7, n0, n2, n16, n19, n0, n2, n4, n7 and n0, n2, n5, n6).
 
 A multi-node set strikes each net from the side that pushes it off its stored level. The test prints each corner's count and worst case and writes every recovery time to `build/upset/`. A case past 1.0 ns stays in the subset as a row of `signoff/pending` (`release:qnul_subset:CORNER:CASE`), and the test fails when the misses and the rows differ either way.
 
 | corner | recovered | worst single | worst pair | worst triple | worst quadruple |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 158 of 158 | 0.400 ns (q_n) | 0.438 ns (n1, n3) | 0.478 ns (n0, n2, n12) | 0.643 ns (n0, n2, n4, n6) |
-| slow_1p08V_125C | 155 of 158 | 0.554 ns (n0) | 0.636 ns (n0, n2) | 0.721 ns (n0, n2, n12) | 1.093 ns (n0, n2, n8, n12) |
+| typ_1p20V_25C | 166 of 166 | 0.400 ns (q_n) | 0.435 ns (n1, n3) | 0.470 ns (n0, n1, n2) | 0.604 ns (n1, n2, n5, n7) |
+| slow_1p08V_125C | 166 of 166 | 0.539 ns (q_n) | 0.629 ns (n1, n3) | 0.672 ns (n0, n1, n2) | 0.895 ns (n1, n2, n5, n7) |
 
-The three misses at the slow corner are late rather than stuck, all with the even nodes at 1: n0, n2, n4, n6 (1.043 ns), n0, n2, n8, n10 (1.041 ns) and n0, n2, n8, n12 (1.093 ns). These figures come from the clean-clone `.ci/run` of 17f268c (8 workers, 2.6 to 2.9 CPU-s a case, about 60 s a corner). That run's tests step took 17.5 CPU-minutes, most of them in this subset. Pinned to 2 cores the subset alone takes 15.4 CPU-minutes and 7.8 minutes of wall time, and `signoff/pending` lists the overrun of the step's 3-minute line. The storage list over every set of up to four storage nodes is not run yet.
+These figures come from the test pinned to one core on the tree of 5da43ad with the four class sets added (2.8 and 3.0 CPU-s a case). At sizes D three quadruples had been late at the slow corner, up to 1.093 ns (n0, n2, n8, n12), and the storage study's sizing removed them. The tests step runs over its 3-minute line because of this subset, and `signoff/pending` lists the overrun.
+
+### Storage study
+
+```
+make storage-schematic
+```
+
+runs the storage study on the schematics, which takes some hours on all cores but one (`STUDY_JOBS`) and is not part of CI. It strikes every rotation-distinct set of one to four of n0 to n19 and every set that holds q_n in exl_qnulat_1 (5,180 cases a corner), and the rotation-distinct sets of the two-C-element core of the thesis's topology (2,478 cases a corner, written by `cells/exl_qnulat_1/twocore.py`), at both corners. It then bisects the charge per net over the cases that fail, and writes `build/storage/report.md`. `doc/hardening.md` holds the results, the sizes tried and the mechanism of each failure. The whole list of 15,092 cases a corner is the release's run and stands in `signoff/pending` until it is met.
 
 ## Template
 
@@ -364,15 +373,15 @@ The flow cannot yet do the following:
 
 | folder | holds |
 |---|---|
-| `exlatch/` | template, layers, PCells, assembler, LEF generator, pin access bench, netlister, ngspice helpers |
+| `exlatch/` | template, layers, PCells, assembler, LEF generator, pin access bench, netlister, ngspice helpers, the netlist resizer of the sizing screens |
 | `cells/CELL/` | xschem schematic and symbol (the source of the netlist and of the LEF pin directions) and the layout script |
 | `exlatch/characterize/` | characteriser, Liberty writer, Liberty reader, Verilog generator and the kit comparison bench |
-| `exlatch/upset/` | strike runner and the case lists of exl_qnulat_1 |
+| `exlatch/upset/` | strike runner, the case lists of exl_qnulat_1, the storage study, its report and the charge bisection |
 | `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
 | `flow/platform/`, `flow/exl_hitreg/` | our ORFS platform configuration, PDN and tap scripts, and the netlist, constraints and flow settings of exl_hitreg |
 | `lib/`, `verilog/` | committed Liberty files of both corners and the Verilog models, rebuilt and compared by `signoff` |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | design review table |
+| `doc/` | design review table, the hardening notes and the sizing screens (`doc/screens/`) |
 | `tests/` | pytest tests and `cases/`, the inputs we write (no input is taken from elsewhere yet, so there is no `fixtures/`) |
 
 `make update-views` copies rebuilt LEF, tracks and the generated schematics over the committed ones after a change. The gallery's schematic is written by `cells/exl_pcells/schematic.py` from the gallery's device list, and that of exl_qnulat_1 by `cells/exl_qnulat_1/schematic.py`.
