@@ -324,3 +324,34 @@ def test_narrowing_refuses_a_case_it_did_not_give():
     failures, _ = charge.narrowing(lambda charge, suspects: {"x@0"}, ["a@0"])
     with pytest.raises(UpsetError, match="not given"):
         failures(50 * FEMTO)
+
+
+# STUDY RUN
+
+def test_study_fails_when_a_case_comes_back_without_a_result(tmp_path, monkeypatch):
+    todo = [runner.Case(f"n{index}@0", 0, ()) for index in range(12)]
+
+    def run(cell, chunk, corner, folder, jobs):
+        return [runner.Result(case, 0.3e-9, "n0") for case in chunk if case.name != "n11@0"]
+
+    monkeypatch.setattr(runner, "run", run)
+    monkeypatch.setattr(runner, "RUN_SIZE", 10)
+    with pytest.raises(UpsetError, match="lacks 1 of its cases, n11@0"):
+        study.study(None, todo, "typ_1p20V_25C", tmp_path / "runs", tmp_path / "results.txt", 2, ["test"])
+    assert len(study.read(tmp_path / "results.txt")) == 11
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["run0000", "run0001"]
+
+
+def test_study_resumes_from_its_results_file(tmp_path, monkeypatch):
+    todo = [runner.Case(f"n{index}@1", 1, ()) for index in range(4)]
+    ran = []
+
+    def run(cell, chunk, corner, folder, jobs):
+        ran.extend(case.name for case in chunk)
+        return [runner.Result(case, None if case.name == "n3@1" else 0.2e-9, "n1") for case in chunk]
+
+    monkeypatch.setattr(runner, "run", run)
+    (tmp_path / "results.txt").write_text("# earlier\nn0@1 0.250000 n1\nn1@1 out n2\n")
+    results = study.study(None, todo, "typ_1p20V_25C", tmp_path / "runs", tmp_path / "results.txt", 1, ["test"])
+    assert ran == ["n2@1", "n3@1"]
+    assert results["n1@1"] == (None, "n2") and results["n3@1"] == (None, "n1")

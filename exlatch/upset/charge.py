@@ -77,6 +77,7 @@ def main(argv=None):
         if not names:
             print(f"{arguments.cell} {arguments.corner}: every case recovers at {HIGH * 1e15:.2f} fC a net")
             return 0
+
         def run(charge, suspects):
             todo = []
             for name in suspects:

@@ -181,9 +181,14 @@ def study(cell, todo, corner, root, output, jobs, header):
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if left:
         with output.open("a") as stream:
+            rate = f"{len(left) / cpu:.3f}" if cpu > 0 else "no measured"
             stream.write(f"# {len(left)} cases in {cpu / 60:.2f} CPU-min and {time.time() - start:.0f} s "
-                         f"on {jobs} workers, {len(left) / cpu:.3f} cases a CPU-s\n")
-    return read(output)
+                         f"on {jobs} workers, {rate} cases a CPU-s\n")
+    results = read(output)
+    missing = [case.name for case in todo if case.name not in results]
+    if missing:
+        raise UpsetError(f"{output} lacks {len(missing)} of its cases, {', '.join(missing[:3])} first")
+    return results
 
 
 def main(argv=None):
@@ -219,7 +224,7 @@ def main(argv=None):
                 header.append(arguments.note)
             output = arguments.out / f"{corner}.txt"
             results = study(cell, todo, corner, arguments.out / corner, output, arguments.jobs, header)
-            misses = sum(failed(results[case.name][0]) for case in todo if case.name in results)
+            misses = sum(failed(results[case.name][0]) for case in todo)
             print(f"{corner}: {misses} of {len(todo)} past {runner.LIMIT * 1e9:.1f} ns", flush=True)
     except (UpsetError, ngspice.SimulationError, OSError) as error:
         print(f"study: {error}", file=sys.stderr)
