@@ -355,3 +355,15 @@ def test_study_resumes_from_its_results_file(tmp_path, monkeypatch):
     results = study.study(None, todo, "typ_1p20V_25C", tmp_path / "runs", tmp_path / "results.txt", 1, ["test"])
     assert ran == ["n2@1", "n3@1"]
     assert results["n1@1"] == (None, "n2") and results["n3@1"] == (None, "n1")
+
+
+def test_named_cases_strike_their_own_nets():
+    class Cell:
+        def upsetting(self, nets, stored, charge):
+            return tuple((net, stored, charge) for net in nets)
+
+    found = study.named(Cell(), ["n0,n4@1", "q_n@0"], 50 * FEMTO)
+    assert [case.name for case in found] == ["n0,n4@1", "q_n@0"]
+    assert found[0].strikes == (("n0", 1, 50 * FEMTO), ("n4", 1, 50 * FEMTO)) and found[1].stored == 0
+    with pytest.raises(UpsetError):
+        study.named(Cell(), ["n0,n4"])

@@ -79,10 +79,7 @@ def main(argv=None):
             return 0
 
         def run(charge, suspects):
-            todo = []
-            for name in suspects:
-                nets, stored = study.parse(name)
-                todo.append(runner.Case(name, stored, cell.upsetting(nets, stored, charge)))
+            todo = study.named(cell, suspects, charge)
             folder = arguments.out / f"{arguments.corner}_{charge * 1e15:.2f}fC"
             results = study.study(cell, todo, arguments.corner, folder, folder.parent / f"{folder.name}.txt",
                                   arguments.jobs, [f"{arguments.cell} from {arguments.netlist}, {arguments.corner}, "

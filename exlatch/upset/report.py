@@ -70,21 +70,28 @@ def summary(label, results):
     return lines + [""]
 
 
+def case_waves(root, case):
+    """The run's wave file, its time and the waves of one case by net name (storage nets and Q)."""
+    path, instance = study.waves(root, case)
+    with path.open() as stream:
+        vectors = stream.readline().split()[1:]
+    table = ngspice.read_waves(path, vectors)
+    prefix = f"v(xc{instance}."
+    waves = {vector[len(prefix):-1]: table[vector] for vector in vectors if vector.startswith(prefix)}
+    if f"v(c{instance}_q)" in table:
+        waves["Q"] = table[f"v(c{instance}_q)"]
+    if not waves:
+        raise UpsetError(f"{path} holds no vector of instance {instance}")
+    return path, table["time"], waves
+
+
 def trace(root, case, step=50e-12):
     """Every storage net of one case at each step from the strike, in volts, for reading a mechanism."""
-    path, instance = study.waves(root, case)
-    prefix = f"v(xc{instance}."
-    with path.open() as stream:
-        names = stream.readline().split()
-    vectors = [name for name in names[1:] if name.startswith(prefix) or name == f"v(c{instance}_q)"]
-    if not vectors:
-        raise UpsetError(f"{path} holds no vector of instance {instance}")
-    waves = ngspice.read_waves(path, names[1:])
-    labels = [vector[len(prefix):-1] if vector.startswith(prefix) else "Q" for vector in vectors]
-    lines = [f"{case} from {path}", "  ns   " + " ".join(f"{label:>5}" for label in labels)]
+    path, time, waves = case_waves(root, case)
+    lines = [f"{case} from {path}", "  ns   " + " ".join(f"{net:>5}" for net in waves)]
     moment = runner.STRIKE
     while moment <= runner.STRIKE + runner.WINDOW + 1e-15:
-        values = [numpy.interp(moment, waves["time"], waves[vector]) for vector in vectors]
+        values = [numpy.interp(moment, time, wave) for wave in waves.values()]
         lines.append(f"{(moment - runner.STRIKE) * 1e9:5.2f}  " + " ".join(f"{value:5.2f}" for value in values))
         moment += step
     return lines
@@ -114,18 +121,12 @@ def classify(root, results, vdd):
         if recovery is not None:
             classes[name] = "late"
             continue
-        path, instance = study.waves(root, name)
-        with path.open() as stream:
-            vectors = stream.readline().split()[1:]
-        waves = ngspice.read_waves(path, vectors)
-        time = waves["time"]
-        nets = {net: f"v(xc{instance}.{net.lower()})" for net in qnulat.STORAGE}
-        nets["Q"] = f"v(c{instance}_q)"
-        missing = [vector for vector in nets.values() if vector not in waves]
+        path, time, waves = case_waves(root, name)
+        missing = [net for net in qnulat.STORAGE + ("Q",) if net not in waves]
         if missing:
-            raise UpsetError(f"{path} lacks {', '.join(missing[:3])}")
-        end = {net: float(waves[vector][-1]) for net, vector in nets.items()}
-        before = {net: float(numpy.interp(time[-1] - 0.3e-9, time, waves[vector])) for net, vector in nets.items()}
+            raise UpsetError(f"{path} lacks {', '.join(missing[:3])} of {name}")
+        end = {net: float(waves[net][-1]) for net in qnulat.STORAGE + ("Q",)}
+        before = {net: float(numpy.interp(time[-1] - 0.3e-9, time, waves[net])) for net in qnulat.STORAGE + ("Q",)}
         classes[name] = ending(end, before, study.parse(name)[1], vdd)
     return classes
 

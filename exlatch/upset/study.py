@@ -87,6 +87,15 @@ def cases(cell, sets, charge=CHARGE):
             for nets in sets for stored in (0, 1)]
 
 
+def named(cell, names, charge=CHARGE):
+    """The cases of a list of case names."""
+    found = []
+    for text in names:
+        nets, stored = parse(text)
+        found.append(runner.Case(text, stored, cell.upsetting(nets, stored, charge)))
+    return found
+
+
 # RESULTS FILE
 # One line a case: its name, the recovery in ns or "out" with the net still out, the net that settled last.
 
@@ -210,10 +219,7 @@ def main(argv=None):
         if arguments.screen:
             names = [text.split()[0] for text in arguments.screen.read_text().splitlines()
                      if text.strip() and not text.startswith("#")]
-            todo = []
-            for text in names:
-                nets, stored = parse(text)
-                todo.append(runner.Case(text, stored, cell.upsetting(nets, stored, charge)))
+            todo = named(cell, names, charge)
         else:
             sets = study_sets() if arguments.sets == "study" else storage_sets(arguments.sets)
             todo = cases(cell, sets, charge)
