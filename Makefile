@@ -3,8 +3,10 @@ export PYTHONPATH := $(CURDIR)
 
 ROW_CELLS := exl_tap_1 exl_fill_1 exl_fill_2 exl_fill_4 exl_fill_8 exl_dicelat_1 exl_inv_1 exl_buf_1 exl_tiehi exl_tielo
 BLOCK_CELLS := exl_pcells
-CELLS := $(ROW_CELLS) $(BLOCK_CELLS)
-# Cells proven on their schematic and not drawn yet
+# Drawn cells with no Liberty or Verilog view yet, so the platform leaves them out
+LAYOUT_CELLS := exl_qnulat_1
+CELLS := $(ROW_CELLS) $(LAYOUT_CELLS) $(BLOCK_CELLS)
+# Cells whose schematic is written by a script
 SCHEMATIC_CELLS := exl_qnulat_1
 DEVICE_CELLS := exl_dicelat_1 exl_inv_1 exl_buf_1 exl_tiehi exl_tielo
 KIT_CELLS := sg13g2_dlhq_1 sg13g2_inv_1
@@ -12,7 +14,7 @@ LAYOUT_SOURCES := $(wildcard exlatch/*.py exlatch/pcells/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/exlatch_site.lef
+LEFS := $(ROW_CELLS:%=build/lef/%.lef) $(LAYOUT_CELLS:%=build/lef/%.lef) build/lef/exlatch_site.lef
 
 LEF_ARGS_exl_tap_1 := --class welltap
 LEF_ARGS_exl_fill_1 := --class spacer
@@ -44,6 +46,8 @@ lef: $(LEFS)
 build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) cells/$*/layout.py $@
+
+build/gds/exl_qnulat_1.gds: cells/exl_qnulat_1/schematic.py
 
 # NETLISTS
 .SECONDEXPANSION:
@@ -82,7 +86,8 @@ build/verilog/%.v: $(LIBERTY_TYP) $(VERILOG_SOURCES)
 	$(PYTHON) -m exlatch.characterize.verilog $(LIBERTY_TYP) build/verilog $*
 
 # EXTRACTED NETLISTS
-extract: $(DEVICE_CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice) build/extracted/exl_hitreg.spice
+extract: $(DEVICE_CELLS:%=build/extracted/%.spice) $(LAYOUT_CELLS:%=build/extracted/%.spice) \
+	$(KIT_CELLS:%=build/extracted/%.spice) build/extracted/exl_hitreg.spice
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/exlatch.toml
 	signoff extract signoff/exlatch.toml $*

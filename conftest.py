@@ -1,3 +1,7 @@
+from pathlib import Path
+
+import pytest
+
 REPORTS = []
 
 
@@ -7,3 +11,13 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section(title)
         for line in lines:
             terminalreporter.write_line(line)
+
+
+def netlist_of_kind(kind, schematic, cell):
+    """The schematic netlist, or the one that signoff extract writes, which must exist."""
+    if kind == "schematic":
+        return kind, schematic
+    extracted = Path(__file__).resolve().parent / "build" / "extracted" / f"{cell}.spice"
+    if not extracted.is_file():
+        pytest.fail(f"{extracted} is missing: make test extracts it first (make extract), which needs the layout")
+    return kind, extracted

@@ -11,6 +11,9 @@ M2_HALF = layers.M2_WIDTH / 2
 M2_END = VIA_HALF + layers.M2_ENDCAP_VIA1
 M2_CLEAR = layers.M2_WIDTH + layers.M2_SPACE           # inner Metal2 to a routing track, centre to centre
 PAD_HALF = layers.CNT_SIZE / 2 + layers.CNT_POLY_ENCLOSURE   # 0.15
+LIFT_HALF = 0.215                                      # Metal1 pad under a lift, 0.43 um long for M1.d
+STUB_LEAST = 0.72                                      # Metal2 stub length that meets M2.d at 0.20 um
+BUS_END = layers.VIA2_SIZE / 2 + layers.M3_ENDCAP_VIA2
 EDGE_MARGIN = (layers.CNT_SIZE / 2 + layers.CNT_ACTIV_ENCLOSURE + layers.PSD_SPACE_NACTIV
                + template.STRIPE_PSD_HALF)             # end column to side edge
 
@@ -29,6 +32,7 @@ class Assembly:
         self.name = name
         self.sites = sites
         self.width = sites * template.SITE_WIDTH
+        self.inner_stripes = list(inner_stripes)
         self.layout = db.Layout()
         self.layout.dbu = layers.DBU
         register()
@@ -39,6 +43,11 @@ class Assembly:
         self.pins = []             # (net, track)
         self.pads = {}             # gate column -> [y]
         self.vias = {}             # diffusion column -> [(net, y)]
+        self.upper = {}            # diffusion column -> [(net, y)] of Via2 onto a bus
+        self.stubs = []            # (net, x, low y, high y) Metal2 from a Metal1 track to a bus
+        self.buses = {}            # Metal3 track -> {net: [x]}
+        self.bridges = []          # (net, left x, right x, low y, high y) Metal1 joining two straps
+        self.metal2 = []           # (net, x, bottom, top) of every Metal2 column, once finished
         self.place("GuardRingFrame", 0.0, columns=sites, inner=",".join(str(item) for item in inner_stripes))
 
     # PLACEMENT
@@ -55,10 +64,11 @@ class Assembly:
         self.top.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, 0)))
         return plan
 
-    def stack(self, x, n=None, p=None):
+    def stack(self, x, n=None, p=None, pitches=None):
         """NMOS and PMOS rows on shared columns from x; n and p are (width, nets, lengths).
 
         nets lists diffusion, gate, diffusion, ... Returns the x of every diffusion column.
+        Pitches default to the least that every gate of the column takes.
         """
         sides = {kind: side for kind, side in (("n", n), ("p", p)) if side is not None}
         gates = {len(side[1]) // 2 for side in sides.values()}
@@ -66,7 +76,10 @@ class Assembly:
             raise LayoutError(f"{self.name}: the rows at {x} need the same number of gates")
         count = gates.pop()
         lengths = {kind: draw.parse_lengths(side[2] if len(side) > 2 else "0.13", count) for kind, side in sides.items()}
-        pitches = [max(draw.min_pitch(values[index]) for values in lengths.values()) for index in range(count)]
+        if pitches is None:
+            pitches = [max(draw.min_pitch(values[index]) for values in lengths.values()) for index in range(count)]
+        elif len(pitches) != count:
+            raise LayoutError(f"{self.name}: {len(pitches)} pitches for the {count} gates at {x}")
         for kind, side in sides.items():
             plan = self.place("Stack", x, kind=kind, devices=count, w=side[0],
                               l=",".join(str(value) for value in lengths[kind]),
@@ -78,15 +91,18 @@ class Assembly:
         """A transmission gate: NMOS and PMOS on the same two diffusion columns."""
         return self._pair("TransmissionGate", x, nets_n, nets_p, w_n=width_n, w_p=width_p, l=length)
 
-    def celement(self, x, width_n, width_p, nets_n, nets_p, length=0.13):
+    def celement(self, x, width_n, width_p, nets_n, nets_p, length=0.13, pitches=()):
         """A C-element: two-device NMOS and PMOS stacks on rail, inner and output columns."""
-        return self._pair("CElement", x, nets_n, nets_p, w_n=width_n, w_p=width_p, l=length)
+        return self._pair("CElement", x, nets_n, nets_p, w_n=width_n, w_p=width_p, l=length,
+                          pitches=",".join(str(value) for value in pitches))
 
     def clocked_inverter(self, x, inputs, width_n, width_p, nets_n, nets_p, length=0.13):
         """A clocked inverter: data gates from the rail column, the clock gate beside the output column."""
-        if nets_n[-2:-1] and nets_n[-2:-1] == nets_p[-2:-1]:
-            raise LayoutError(f"{self.name}: the clocked inverter at {x} um has {nets_n[-2]} on both gates beside its "
-                              f"output, where the clock and its complement belong")
+        # The rail may sit at either end, and the clock gate is the one beside the other end.
+        beside = 1 if nets_n[:1] and nets_n[0] not in RAILS else -2
+        if len(nets_n) > 2 and nets_n[beside] == nets_p[beside]:
+            raise LayoutError(f"{self.name}: the clocked inverter at {x} um has {nets_n[beside]} on both gates beside "
+                              f"its output, where the clock and its complement belong")
         return self._pair("ClockedInverter", x, nets_n, nets_p, inputs=inputs, w_n=width_n, w_p=width_p, l=length)
 
     def _pair(self, pcell, x, nets_n, nets_p, **parameters):
@@ -110,6 +126,11 @@ class Assembly:
                 positions.append(("gate", round(x + plan.centres[index], 3), nets[2 * index + 1], plan.lengths[index]))
         if diffusion[0] - EDGE_MARGIN < -1e-9 or diffusion[-1] + EDGE_MARGIN > self.width + 1e-9:
             raise LayoutError(f"{self.name}: devices from {diffusion[0]} to {diffusion[-1]} um are too near a side edge")
+        for stripe in self.inner_stripes:
+            edge = stripe * template.SITE_WIDTH
+            if diffusion[0] - EDGE_MARGIN < edge - 1e-9 and diffusion[-1] + EDGE_MARGIN > edge + 1e-9:
+                raise LayoutError(f"{self.name}: devices from {diffusion[0]} to {diffusion[-1]} um are too near the "
+                                  f"guard stripe at {edge:.2f} um")
         for role, column, net, detail in positions:
             record = self.records.setdefault(nanometres(column), {"x": column, "role": role})
             if record["role"] != role:
@@ -149,11 +170,12 @@ class Assembly:
                 for index, item in enumerate(self.order)]
 
     # ROUTING
-    def route(self, net, track, columns, reach=()):
-        """A Metal1 track segment of net over the given column indices, tapped at each; reach only extends it."""
+    def route(self, net, track, columns, reach=(), to=()):
+        """A Metal1 track segment of net over the given column indices, tapped at each; reach (column indices)
+        and to (x in um, such as a jog) only extend it."""
         if not template.FIRST_TRACK <= track <= template.LAST_TRACK:
             raise LayoutError(f"{self.name}: track {track} is outside the channel")
-        xs = [self.column(index)["x"] for index in list(columns) + list(reach)]
+        xs = [self.column(index)["x"] for index in list(columns) + list(reach)] + list(to)
         self._segment(net, track, min(xs) - TRACK_END, max(xs) + TRACK_END)
         y = template.track_y(track)
         for index in columns:
@@ -201,6 +223,75 @@ class Assembly:
         pads.append(y)
         draw.gate_pad(self.top, x, y)
 
+    def bridge(self, net, left, right):
+        """Metal1 across the NMOS straps of two contacted columns of one net, low in the device band."""
+        records = [self.column(index) for index in (left, right)]
+        for index, record in zip((left, right), records):
+            side = record.get("n")
+            if record["role"] != "diffusion" or side is None or side["net"] != net or not side["contacted"]:
+                raise LayoutError(f"{self.name}: column {index} has no contacted NMOS {net} to bridge")
+        if any("n" in record
+               for record in self.records.values() if records[0]["x"] < record["x"] < records[1]["x"]):
+            raise LayoutError(f"{self.name}: a device lies between the columns that {net} bridges")
+        low = max(record["n"]["strap"][0] for record in records)
+        high = low + 2 * TRACK_HALF
+        if high > min(record["n"]["strap"][1] for record in records) + 1e-9:
+            raise LayoutError(f"{self.name}: the straps that {net} bridges do not overlap far enough")
+        self.bridges.append((net, records[0]["x"], records[1]["x"], low, high))
+        draw.box(self.top, layers.METAL1, records[0]["x"], low, records[1]["x"], high)
+
+    def lift(self, net, track, x, bus):
+        """Via1 on the net's Metal1 at (x, track), Metal2 to Metal3 track bus, and Via2 onto the bus."""
+        if not template.FIRST_TRACK <= track <= template.LAST_TRACK:
+            raise LayoutError(f"{self.name}: track {track} is outside the channel")
+        if not any(name == net and left + TRACK_END - 1e-9 <= x <= right - TRACK_END + 1e-9
+                   for name, left, right in self.tracks.get(track, [])):
+            raise LayoutError(f"{self.name}: {net} has no Metal1 on track {track} at {x} um to lift")
+        low, high = sorted((template.track_y(track), template.track_y(bus)))
+        self.stubs.append((net, x, low, high))
+        draw.square(self.top, layers.VIA1, x, template.track_y(track), layers.VIA1_SIZE)
+        self._bus_tap(net, bus, x)
+
+    def jog(self, net, x, track, other):
+        """Join two Metal1 segments of one net on different tracks with Metal2 at x."""
+        for item in (track, other):
+            if not any(name == net and left + TRACK_END - 1e-9 <= x <= right - TRACK_END + 1e-9
+                       for name, left, right in self.tracks.get(item, [])):
+                raise LayoutError(f"{self.name}: {net} has no Metal1 on track {item} at {x} um to jog from")
+        low, high = sorted((template.track_y(track), template.track_y(other)))
+        self.stubs.append((net, x, low, high))
+        for y in (low, high):
+            draw.square(self.top, layers.VIA1, x, y, layers.VIA1_SIZE)
+
+    def drop(self, net, index, bus, track=None):
+        """Join a column's net to Metal3 track bus: a diffusion column through its own Metal2, a gate
+        column through a gate pad on track, a Metal1 pad and a lift."""
+        record = self.column(index)
+        x = record["x"]
+        if record["role"] == "diffusion":
+            sides = [kind for kind in ("n", "p") if kind in record and record[kind]["net"] == net]
+            if not sides:
+                raise LayoutError(f"{self.name}: column {index} carries no {net}")
+            if not all(record[kind]["contacted"] for kind in sides):
+                raise LayoutError(f"{self.name}: column {index} has no contact to take {net} to a bus")
+            self.upper.setdefault(nanometres(x), []).append((net, template.track_y(bus)))
+            self._bus_tap(net, bus, x)
+            return
+        if track is None:
+            raise LayoutError(f"{self.name}: a gate drop at column {index} needs a pad track")
+        sides = [kind for kind in ("n", "p") if kind in record and record[kind]["net"] == net]
+        if not sides:
+            raise LayoutError(f"{self.name}: column {index} carries no {net}")
+        self._segment(net, track, x - LIFT_HALF, x + LIFT_HALF)
+        self._gate_tap(index, record, sides, template.track_y(track))
+        self.lift(net, track, x, bus)
+
+    def _bus_tap(self, net, bus, x):
+        if not 1 <= bus <= round(template.ROW_HEIGHT / template.M1_PITCH) - 1:
+            raise LayoutError(f"{self.name}: Metal3 track {bus} is not inside the row")
+        self.buses.setdefault(bus, {}).setdefault(net, []).append(x)
+        draw.square(self.top, layers.VIA2, x, template.track_y(bus), layers.VIA2_SIZE)
+
     def pin(self, net, track):
         """A signal pin on the net's track, placed over two Metal2 routing tracks that no inner Metal2 comes near."""
         if not any(name == net for name, _, _ in self.tracks.get(track, [])):
@@ -223,6 +314,9 @@ class Assembly:
     def finish(self, path):
         self._rails()
         inner = self._verticals()
+        inner += self._stubs()
+        self._check_metal2()
+        self._buses()
         self._place_pins(inner)
         self._check_tracks()
         self._psd()
@@ -251,12 +345,13 @@ class Assembly:
             contacted = [kind for kind in ("n", "p") if kind in record and record[kind]["contacted"]]
             nets = {record[kind]["net"] for kind in contacted} - set(RAILS)
             taps = self.vias.get(nanometres(x), [])
+            upper = self.upper.get(nanometres(x), [])
             if len(nets) > 1:
-                if taps:
+                if taps or upper:
                     raise LayoutError(f"{self.name}: column at {x} um joins {sorted(nets)} but only one may take Metal2")
                 continue
             ends = [(kind, record[kind]["via"]) for kind in contacted if record[kind]["net"] not in RAILS]
-            points = [y for _, y in ends] + [y for _, y in taps]
+            points = [y for _, y in ends] + [y for _, y in taps] + [y for _, y in upper]
             if len(points) < 2:
                 continue
             for kind, y in ends:
@@ -265,8 +360,49 @@ class Assembly:
             for _, y in taps:
                 draw.square(self.top, layers.VIA1, x, y, layers.VIA1_SIZE)
             draw.box(self.top, layers.METAL2, x - M2_HALF, min(points) - M2_END, x + M2_HALF, max(points) + M2_END)
+            net = (nets or {None}).pop()
+            self.metal2.append((net, x, min(points) - M2_END, max(points) + M2_END))
             inner.append(x)
         return inner
+
+    def _stubs(self):
+        inner = []
+        for net, x, low, high in self.stubs:
+            bottom, top = low - M2_END, high + M2_END
+            if top - bottom < STUB_LEAST:
+                grow = (STUB_LEAST - (top - bottom)) / 2
+                bottom, top = round(bottom - grow, 3), round(top + grow, 3)
+            draw.box(self.top, layers.METAL2, x - M2_HALF, bottom, x + M2_HALF, top)
+            self.metal2.append((net, x, bottom, top))
+            inner.append(x)
+        return inner
+
+    def _check_metal2(self):
+        """Every two Metal2 columns of different nets, or of one net that do not touch, keep M2.b."""
+        shapes = sorted(self.metal2, key=lambda item: item[1])
+        for index, (net, x, bottom, top) in enumerate(shapes):
+            for other, x2, bottom2, top2 in shapes[index + 1:]:
+                if x2 - x >= layers.M2_WIDTH + layers.M2_SPACE - 1e-9:
+                    break
+                apart = max(bottom2 - top, bottom - top2)
+                if abs(x2 - x) < 1e-9 and net == other and apart <= 1e-9:
+                    continue
+                if apart < layers.M2_SPACE - 1e-9:
+                    raise LayoutError(f"{self.name}: Metal2 of {net} at {x} um and of {other} at {x2} um are too close")
+
+    def _buses(self):
+        for bus, nets in sorted(self.buses.items()):
+            y = template.track_y(bus)
+            spans = []
+            for net, xs in sorted(nets.items()):
+                left, right = min(xs) - BUS_END, max(xs) + BUS_END
+                if (right - left) * layers.M3_WIDTH < layers.M3_AREA - 1e-9:
+                    raise LayoutError(f"{self.name}: {net} on Metal3 track {bus} is too short for M3.d")
+                for other, start, end in spans:
+                    if right + layers.M3_SPACE > start + 1e-9 and left - layers.M3_SPACE < end - 1e-9:
+                        raise LayoutError(f"{self.name}: {net} and {other} overlap on Metal3 track {bus}")
+                spans.append((net, left, right))
+                draw.box(self.top, layers.METAL3, left, y - layers.M3_WIDTH / 2, right, y + layers.M3_WIDTH / 2)
 
     def _check_bare(self, record):
         # Nothing joins the two sides of a column through an uncontacted one, so one net on both is refused.
@@ -282,7 +418,8 @@ class Assembly:
         if not record[kind]["contacted"]:
             return None
         low, high = record[kind]["strap"]
-        if record[kind]["net"] not in RAILS and (nanometres(record["x"]) in self.vias or self._joined(record)):
+        column = nanometres(record["x"])
+        if record[kind]["net"] not in RAILS and (column in self.vias or column in self.upper or self._joined(record)):
             via = record[kind]["via"]
             low, high = min(low, via - TRACK_END), max(high, via + TRACK_END)
         if kind == "n" and record[kind]["net"] == "VSS":
@@ -354,11 +491,16 @@ class Assembly:
             taken.update((first, second))
 
     def _psd(self):
-        boxes = [(record["x"], record["p"]["activ"][0]) for record in self.records.values() if "p" in record]
-        if boxes:
-            margin = 0.15 + layers.PSD_ENCLOSE_PACTIV_NWELL
-            draw.box(self.top, layers.PSD, min(x for x, _ in boxes) - margin, min(y for _, y in boxes) - layers.PSD_ENCLOSE_PGATE,
-                     max(x for x, _ in boxes) + margin, template.PMOS_TOP + layers.PSD_ENCLOSE_PGATE)
+        # One pSD box between each two guard stripes, so that none covers the n+ of an inner stripe.
+        edges = [column * template.SITE_WIDTH for column in sorted({0, *self.inner_stripes, self.sites})]
+        margin = 0.15 + layers.PSD_ENCLOSE_PACTIV_NWELL
+        for left, right in zip(edges, edges[1:]):
+            boxes = [(record["x"], record["p"]["activ"][0]) for record in self.records.values()
+                     if "p" in record and left < record["x"] < right]
+            if boxes:
+                draw.box(self.top, layers.PSD, min(x for x, _ in boxes) - margin,
+                         min(y for _, y in boxes) - layers.PSD_ENCLOSE_PGATE,
+                         max(x for x, _ in boxes) + margin, template.PMOS_TOP + layers.PSD_ENCLOSE_PGATE)
 
     def _power_pins(self):
         for net, y in (("VSS", 0.0), ("VDD", template.ROW_HEIGHT)):

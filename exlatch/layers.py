@@ -12,13 +12,18 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
 PR_BOUNDARY = (189, 4)
 
 LAYER_NAMES = {
     ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", METAL1: "Metal1", METAL1_PIN: "Metal1.pin",
     METAL1_TEXT: "Metal1.text", PSD: "pSD", VIA1: "Via1", METAL2: "Metal2", METAL2_PIN: "Metal2.pin",
-    METAL2_TEXT: "Metal2.text", NWELL: "NWell", PR_BOUNDARY: "prBoundary",
+    METAL2_TEXT: "Metal2.text", VIA2: "Via2", METAL3: "Metal3", METAL3_PIN: "Metal3.pin",
+    METAL3_TEXT: "Metal3.text", NWELL: "NWell", PR_BOUNDARY: "prBoundary",
 }
 
 # RULES (um), from the SG13G2 layout rules
@@ -61,6 +66,15 @@ M2_SPACE = 0.21                # M2.b
 M2_ENCLOSE_VIA1 = 0.005        # M2.c
 M2_ENDCAP_VIA1 = 0.05          # M2.c1
 M2_AREA = 0.144                # M2.d
+VIA2_SIZE = 0.19               # V2.a
+VIA2_SPACE = 0.22              # V2.b
+M2_ENCLOSE_VIA2 = 0.005        # V2.c
+M2_ENDCAP_VIA2 = 0.05          # V2.c1
+M3_WIDTH = 0.20                # M3.a
+M3_SPACE = 0.21                # M3.b
+M3_ENCLOSE_VIA2 = 0.005        # V2.c
+M3_ENDCAP_VIA2 = 0.05          # V2.c1
+M3_AREA = 0.144                # M3.d
 M1_AREA = 0.09                 # M1.d
 
 DBU = 0.001

@@ -19,15 +19,18 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 METALS = [
     ("Metal1", layers.METAL1, layers.METAL1_PIN, layers.METAL1_TEXT),
     ("Metal2", layers.METAL2, layers.METAL2_PIN, layers.METAL2_TEXT),
+    ("Metal3", layers.METAL3, layers.METAL3_PIN, layers.METAL3_TEXT),
 ]
 
 # CONDUCTORS and the pairs that touch
 CONDUCTORS = {
     "Activ": layers.ACTIV, "GatPoly": layers.GATPOLY, "Cont": layers.CONT, "Metal1": layers.METAL1,
     "Metal1.pin": layers.METAL1_PIN, "Via1": layers.VIA1, "Metal2": layers.METAL2, "Metal2.pin": layers.METAL2_PIN,
+    "Via2": layers.VIA2, "Metal3": layers.METAL3, "Metal3.pin": layers.METAL3_PIN,
 }
 CONTACTS = [
-    ("Metal1", "Metal1.pin"), ("Metal2", "Metal2.pin"), ("Metal1", "Via1"), ("Via1", "Metal2"),
+    ("Metal1", "Metal1.pin"), ("Metal2", "Metal2.pin"), ("Metal3", "Metal3.pin"), ("Metal1", "Via1"), ("Via1", "Metal2"),
+    ("Metal2", "Via2"), ("Via2", "Metal3"),
     ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diffusion"),
 ]
 

@@ -338,13 +338,14 @@ def settings(config):
 
 
 def row_cells(config):
-    """Cell name to its LEF files, for the row cells of a signoff configuration."""
+    """Cell name to its LEF files, for the row cells of a signoff configuration: the [library] cells and any
+    [[cell]] entry beside them that is a row cell."""
     library = settings(config).get("library", {})
     if not library.get("cells"):
         raise PinAccessError(f"{config} lists no [library] cells")
     own = {entry.get("name"): entry for entry in settings(config).get("cell", [])}
     cells = {}
-    for cell in library["cells"]:
+    for cell in list(library["cells"]) + [name for name in own if name not in library["cells"]]:
         entry = own.get(cell, {})
         if not entry.get("row", library.get("row", True)):
             continue

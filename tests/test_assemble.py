@@ -280,3 +280,193 @@ def test_clock_gate_sits_beside_the_output():
         cell.clocked_inverter(0.97, 1, 0.3, 0.6, ["VSS", "CLK", "K", "A", "Y"], ["VDD", "CLKB", "K", "A", "Y"])
     columns = cell.clocked_inverter(0.97, 1, 0.3, 0.6, ["VSS", "A", "KN", "CLK", "Y"], ["VDD", "A", "KP", "CLKB", "Y"])
     assert columns == [0.97, 1.48, 1.99]
+
+
+# STRAPS, STUBS AND BUSES
+
+def hold_stacks(pitch=0.51):
+    """Two NMOS stacks of one net meeting across a gap, as the series devices of exl_qnulat_1 do."""
+    cell = Assembly("hold", sites=10)
+    cell.stack(0.97, n=(1.6, ["VSS", "C", "H"]))
+    cell.stack(0.97 + 0.51 + pitch, n=(1.0, ["H", "G", "Y"], "0.26"))
+    return cell
+
+
+@pytest.mark.parametrize("pitch", [0.51, 1.02])
+def test_bridge_joins_two_straps(tmp_path, pitch):
+    cell = hold_stacks(pitch)
+    cell.bridge("H", 2, 3)
+    shapes = written(cell, tmp_path / "bridge.gds")
+    metal1 = shapes(layers.METAL1).merged()
+    middle = db.Point(1480 + round(pitch * 500), 700)
+    joined = [polygon.bbox() for polygon in metal1.each() if polygon.inside(middle)]
+    assert len(joined) == 1 and joined[0].left <= 1480 - 105 and joined[0].right >= 1480 + pitch * 1000 + 105
+    bridge = metal1 & db.Region(db.Box(1480 + 106, 300, 1480 + round(pitch * 1000) - 106, 2500))
+    assert bridge.bbox().height() == 210
+
+
+def test_bridge_refuses(tmp_path):
+    cell = hold_stacks()
+    with pytest.raises(LayoutError, match="no contacted NMOS K"):
+        cell.bridge("K", 2, 3)
+    with pytest.raises(LayoutError, match="no contacted NMOS H"):
+        cell.bridge("H", 2, 5)
+    crowded = Assembly("crowded", sites=10)
+    crowded.stack(0.97, n=(1.6, ["H", "C", "VSS", "D", "H"]))
+    with pytest.raises(LayoutError, match="device lies between"):
+        crowded.bridge("H", 0, 4)
+
+
+def gate_column(pitch):
+    """A C-element whose second input sits pitch / 2 from its output column."""
+    cell = Assembly("stub", sites=10)
+    cell.celement(0.97, 0.3, 0.6, ["VSS", "A", "I", "B", "Y"], ["VDD", "A", "J", "B", "Y"], pitches=(0.51, pitch))
+    cell.route("Y", 7, [4])
+    return cell
+
+
+@pytest.mark.parametrize("pitch, clean", [(0.82, True), (0.81, False)])
+def test_stub_keeps_metal2_space_from_an_output_column(tmp_path, pitch, clean):
+    cell = gate_column(pitch)
+    cell.drop("B", 3, 12, track=4)
+    cell.route("B", 10, [], to=[4.2])
+    cell.lift("B", 10, 4.2, 12)
+    if clean:
+        shapes = written(cell, tmp_path / "stub.gds")
+        assert shapes(layers.METAL2).space_check(210).is_empty()
+    else:
+        with pytest.raises(LayoutError, match="Metal2 of .* too close"):
+            cell.finish(tmp_path / "stub.gds")
+
+
+def two_buses(bus_y):
+    """A's gate and Y's output column each dropped to a bus and lifted again at the right."""
+    cell = gate_column(0.82)
+    cell.drop("A", 1, 12, track=4)
+    cell.route("A", 10, [], to=[4.2])
+    cell.lift("A", 10, 4.2, 12)
+    cell.drop("Y", 4, bus_y)
+    cell.route("Y", 7, [], to=[3.6])
+    cell.lift("Y", 7, 3.6, bus_y)
+    return cell
+
+
+def test_drops_reach_their_bus(tmp_path):
+    shapes = written(two_buses(14), tmp_path / "drops.gds")
+    metal3 = [polygon.bbox() for polygon in shapes(layers.METAL3).each()]
+    assert sorted((box.bottom, box.top, box.left, box.right) for box in metal3) == [
+        (4940, 5140, 1225 - 145, 4200 + 145), (5780, 5980, 2300 - 145, 3600 + 145)]
+    assert shapes(layers.VIA2).count() == 4
+
+
+def test_bus_takes_one_net_a_track(tmp_path):
+    with pytest.raises(LayoutError, match="overlap on Metal3 track 12"):
+        two_buses(12).finish(tmp_path / "bus.gds")
+
+
+def test_short_bus_fails_the_area_rule(tmp_path):
+    cell = gate_column(0.82)
+    cell.drop("B", 3, 12, track=4)
+    with pytest.raises(LayoutError, match="too short for M3.d"):
+        cell.finish(tmp_path / "short.gds")
+
+
+def test_lift_and_jog_need_the_net_on_their_tracks():
+    cell = gate_column(0.82)
+    with pytest.raises(LayoutError, match="no Metal1 on track 7 at 3.0"):
+        cell.lift("Y", 7, 3.0, 12)
+    cell.route("Y", 9, [4], to=[3.0])
+    with pytest.raises(LayoutError, match="no Metal1 on track 8"):
+        cell.jog("Y", 2.3, 7, 8)
+    cell.jog("Y", 2.3, 7, 9)
+    with pytest.raises(LayoutError, match="not inside the row"):
+        cell.lift("Y", 7, 2.3, 18)
+
+
+def test_gate_drop_needs_a_pad_track():
+    cell = gate_column(0.82)
+    with pytest.raises(LayoutError, match="needs a pad track"):
+        cell.drop("A", 1, 12)
+    with pytest.raises(LayoutError, match="carries no Z"):
+        cell.drop("Z", 1, 12, track=4)
+
+
+# GUARD STRIPES INSIDE A CELL
+
+def test_psd_stops_at_inner_stripes(tmp_path):
+    cell = Assembly("stripes", sites=12, inner_stripes=[6])
+    cell.stack(0.97, p=(0.5, ["VDD", "A", "Y"]))
+    cell.stack(2.88 + 0.49, p=(0.5, ["Y", "B", "VDD"]))
+    shapes = written(cell, tmp_path / "stripes.gds")
+    psd = shapes(layers.PSD)
+    stripe_n = db.Box(2880 - 130, 4020, 2880 + 130, 7560)
+    assert (psd & db.Region(stripe_n)).is_empty()
+    assert psd.merged().count() >= 2
+
+
+@pytest.mark.parametrize("x, clean", [(2.88 + 0.49, True), (2.88 + 0.485, False), (2.88 - 0.49 - 0.51, True),
+                                      (2.88 - 0.485 - 0.51, False)])
+def test_devices_keep_off_inner_stripes(x, clean):
+    cell = Assembly("stripes", sites=12, inner_stripes=[6])
+    if clean:
+        cell.stack(x, n=(0.3, ["VSS", "A", "Y"]))
+    else:
+        with pytest.raises(LayoutError, match="guard stripe"):
+            cell.stack(x, n=(0.3, ["VSS", "A", "Y"]))
+
+
+# PLACEMENT OPTIONS
+
+def test_given_pitches_place_the_columns():
+    cell = Assembly("pitches", sites=14)
+    assert cell.stack(0.97, p=(0.3, ["A", "B", "C", "D", "E"]), pitches=[0.64, 0.51]) == [0.97, 1.61, 2.12]
+    with pytest.raises(LayoutError, match="1 pitches for the 2 gates"):
+        cell.stack(3.5, p=(0.3, ["A", "B", "C", "D", "E"]), pitches=[0.64])
+    assert cell.celement(4.5, 0.3, 0.6, ["VSS", "A", "I", "B", "Y"], ["VDD", "A", "J", "B", "Y"],
+                         pitches=(0.51, 0.82)) == [4.5, 5.01, 5.83]
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_clocked_inverter_clock_beside_its_output(mirrored):
+    nets_n = ["VSS", "A", "I", "K", "Y"]
+    nets_p = ["VDD", "A", "J", "K", "Y"]
+    if mirrored:
+        nets_n, nets_p = nets_n[::-1], nets_p[::-1]
+    cell = Assembly("clocked", sites=10)
+    with pytest.raises(LayoutError, match="K on both gates beside its output"):
+        cell.clocked_inverter(0.97, 1, 0.3, 0.3, nets_n, nets_p)
+    good_n, good_p = list(nets_n), list(nets_p)
+    index = 1 if mirrored else 3
+    good_p[index] = "KB"
+    Assembly("clocked", sites=10).clocked_inverter(0.97, 1, 0.3, 0.3, good_n, good_p)
+
+
+def test_narrow_device_takes_contact_pads(tmp_path):
+    cell = Assembly("narrow", sites=8)
+    cell.stack(0.97, n=(0.3, ["VSS", "A", "Y"], "0.5"), p=(0.2, ["VDD", "A", "Y"]), pitches=[0.88])
+    cell.route("A", 8, [1])
+    shapes = written(cell, tmp_path / "narrow.gds")
+    upper = shapes(layers.ACTIV) & db.Region(db.Box(700, 4000, 2200, 7100))
+    # a 0.20 um strip at the top of the band, widened to 0.30 um under each contacted column only
+    assert (upper & db.Region(db.Box(1120, 6700, 1700, 6800))).is_empty()
+    for column in (970, 1850):
+        assert (upper & db.Region(db.Box(column - 150, 6700, column + 150, 7000))).area() == 300 * 300
+    assert (upper & db.Region(db.Box(1120, 6800, 1700, 7000))).area() == 580 * 200
+
+
+@pytest.mark.parametrize("other, clean", [
+    (("B", 1.41, 0.0, 1.0), True), (("B", 1.405, 0.0, 1.0), False),
+    (("B", 1.3, 1.21, 2.0), True), (("B", 1.3, 1.205, 2.0), False),
+    (("A", 1.0, 1.0, 2.0), True), (("A", 1.0, 1.1, 2.0), False), (("B", 1.0, 1.21, 2.0), True),
+    (("B", 1.0, 1.0, 2.0), False),
+])
+def test_metal2_columns_keep_their_space(other, clean):
+    for first in (True, False):
+        cell = Assembly("metal2", sites=6)
+        shapes = [("A", 1.0, 0.0, 1.0), other]
+        cell.metal2 = shapes if first else shapes[::-1]
+        if clean:
+            cell._check_metal2()
+        else:
+            with pytest.raises(LayoutError, match="too close"):
+                cell._check_metal2()

@@ -266,3 +266,27 @@ def test_command_line_fails(tmp_path, arguments, message):
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and re.search(message, lines[0]), result.stderr
     assert not (tmp_path / "out.lef").exists()
+
+
+def test_port_follows_the_net_through_metal3(tmp_path):
+    # A's Metal2 climbs to a Metal3 bus that comes down to a Metal1 piece at the other side of the cell,
+    # and a second Metal3 bar of no pin's net lies beside it.
+    gds = case.draw_nets(str(tmp_path / "nets.gds"))
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.cell(case.NET_CELL)
+    far_m1 = (0.20, 5.40, 0.63, 5.61)
+    for layer, shapes in (((29, 0), [(1.13, 2.50, 1.32, 2.69), (0.32, 2.50, 0.51, 2.69)]),
+                          ((30, 0), [(0.27, 2.495, 1.37, 2.695), (0.27, 4.00, 1.37, 4.20)]),
+                          ((10, 0), [(0.315, 2.45, 0.515, 5.60)]),
+                          ((19, 0), [(0.32, 5.41, 0.51, 5.60)]),
+                          ((8, 0), [far_m1])):
+        for shape in shapes:
+            top.shapes(layout.layer(*layer)).insert(case.box(shape))
+    layout.write(gds)
+
+    macro = parse(lef.abstract(gds, case.NET_CELL, "core", DIRECTIONS))
+    port = region(macro["pins"]["A"]["rects"]["Metal1"])
+    assert (region([far_m1]) - port).is_empty()
+    assert (region(macro["obs"]["Metal3"]) ^ region([(0.27, 2.495, 1.37, 2.695), (0.27, 4.00, 1.37, 4.20)])).is_empty()
+    assert "Metal3" not in macro["pins"]["A"]["rects"]

@@ -9,6 +9,9 @@ register()
 
 REFUSED = [
     ("Stack", {"w": 0.29}, "too narrow"),
+    ("Stack", {"w": 0.14, "pitch": 0.57}, "below the 0.15 um Activ width"),
+    ("Stack", {"w": 0.20, "pitch": 0.56}, "pitch of at least 0.57"),
+    ("Stack", {"devices": 2, "w": 0.20, "l": "0.13,0.5", "pitches": "0.57,0.93"}, "pitch of at least"),
     ("Stack", {"w": 1.81}, "above the 1.80"),
     ("Stack", {"kind": "p", "w": 2.31}, "above the 2.30"),
     ("Stack", {"w": 0.305}, "multiple of 0.01"),
@@ -39,6 +42,9 @@ REFUSED = [
     ("CElement", {"l": 0.26, "pitch": 0.63}, "below the least contacted pitch of 0.64"),
     ("CElement", {"l": 0.12}, "below 0.13"),
     ("CElement", {"l": 0.135}, "multiple of 0.01"),
+    ("CElement", {"pitches": "0.51,0.50"}, "below the least contacted pitch of 0.51"),
+    ("CElement", {"pitches": "0.82"}, "1 pitches given for 2 gates"),
+    ("ClockedInverter", {"inputs": 2, "pitches": "0.51,0.82"}, "2 pitches given for 3 gates"),
     ("ClockedInverter", {"inputs": 0}, "1 or 2 data inputs, not 0"),
     ("ClockedInverter", {"inputs": 3}, "1 or 2 data inputs, not 3"),
     ("ClockedInverter", {"w_n": 0.29}, "too narrow"),
@@ -66,6 +72,8 @@ REFUSED = [
 # the next step inside each limit above
 ACCEPTED = [
     ("Stack", {"w": 0.30}),
+    ("Stack", {"w": 0.15, "pitch": 0.57}),
+    ("Stack", {"kind": "p", "devices": 2, "w": 0.20, "l": "0.13,0.5", "pitches": "0.57,0.94"}),
     ("Stack", {"w": 1.80}),
     ("Stack", {"kind": "p", "w": 2.30}),
     ("Stack", {"pitch": 0.51}),
@@ -78,6 +86,8 @@ ACCEPTED = [
     ("CElement", {"pitch": 0.51}),
     ("CElement", {"l": 0.26, "pitch": 0.64}),
     ("CElement", {"l": 0.13}),
+    ("CElement", {"pitches": "0.51,0.82"}),
+    ("ClockedInverter", {"inputs": 2, "pitches": "0.51,0.51,0.82"}),
     ("CElement", {"l": 0.14}),
     ("ClockedInverter", {"inputs": 1}),
     ("ClockedInverter", {"inputs": 2}),

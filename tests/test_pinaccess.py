@@ -114,6 +114,15 @@ def test_least_over_cells(tmp_path, cells):
     assert "wide_min_tracks = 2" in lines and "narrow_min_tracks = 1" in lines
 
 
+def test_row_cell_beside_the_library(tmp_path):
+    case.write(tmp_path / "pin_case.lef", case.macro("pin_case", 1.92, {"A": {"Metal1": [case.bar(*case.TWO_TRACKS)]}}))
+    config = case.config(tmp_path / "case.toml", ["pin_case"], str(tmp_path / "{cell}.lef"))
+    with open(config, "a") as stream:
+        stream.write('\n[[cell]]\nname = "pin_wide"\n\n[[cell]]\nname = "pin_block"\nrow = false\n')
+    case.write(tmp_path / "pin_wide.lef", case.macro("pin_wide", 1.92, {"B": {"Metal1": [case.bar(*case.TWO_TRACKS)]}}))
+    assert set(pinaccess.judge(config, VIAS)) == {("pin_case", "A"), ("pin_wide", "B")}
+
+
 def test_cells_without_signal_pins(tmp_path):
     case.write(tmp_path / "fill.lef", case.macro("fill", 0.48, {}))
     config = case.config(tmp_path / "case.toml", ["fill"], str(tmp_path / "{cell}.lef"))
@@ -128,7 +137,8 @@ def test_committed_lef():
     counts = pinaccess.judge(str(ROOT / "signoff" / "exlatch.toml"), pinaccess.TECH_LEF)
     assert set(counts) == {("exl_dicelat_1", "D"), ("exl_dicelat_1", "GATE"), ("exl_dicelat_1", "Q"), ("exl_inv_1", "A"),
                            ("exl_inv_1", "Y"), ("exl_buf_1", "A"), ("exl_buf_1", "X"), ("exl_tiehi", "L_HI"),
-                           ("exl_tielo", "L_LO")}
+                           ("exl_tielo", "L_LO"), ("exl_qnulat_1", "D"), ("exl_qnulat_1", "GATE"),
+                           ("exl_qnulat_1", "Q")}
     assert min(map(pinaccess.fewest, counts.values())) >= 2
 
 

@@ -26,11 +26,17 @@ TWO_C = {
 }
 NODE = re.compile(r"^n(\d+)$")
 ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
 
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     return netlist.netlist(CELL, tmp_path_factory.mktemp("netlist"))
+
+
+@pytest.fixture(scope="module", params=["schematic", "extracted"])
+def kind_netlist(request, schematic):
+    return conftest.netlist_of_kind(request.param, schematic, CELL)
 
 
 def planned(plan=PLAN):
@@ -196,7 +202,8 @@ def level(net, value):
 
 
 @pytest.mark.parametrize("value", [0, 1])
-def test_write_slow_corner_through_kit_inverter(schematic, tmp_path, value):
+def test_write_slow_corner_through_kit_inverter(kind_netlist, tmp_path, value):
+    kind, path = kind_netlist
     corner = ngspice.corner(CORNER)
     vdd = corner.vdd
     kit = ngspice.kit_root() / KIT_CELLS
@@ -208,7 +215,7 @@ def test_write_slow_corner_through_kit_inverter(schematic, tmp_path, value):
     # The kit inverter drives D, so its input is the complement; the first write stores the other value.
     first, second = value * vdd, (1 - value) * vdd
     lines = [
-        f".include {schematic}",
+        f".include {path}",
         f".include {kit}",
         f"Vvdd VDD 0 {vdd}",
         f"Vgate GATE 0 {pwl(gate)}",
@@ -218,7 +225,7 @@ def test_write_slow_corner_through_kit_inverter(schematic, tmp_path, value):
         f".tran 5p {OPEN[1] + TRANSPARENT + SETTLE + EDGE:.6e} 0 5p",
     ]
     vectors = [f"v(xdut.{net})" for net in STORAGE] + ["v(q)"]
-    deck = ngspice.deck(f"{CELL} write {value} at {CORNER}", corner,
+    deck = ngspice.deck(f"{CELL} {kind} write {value} at {CORNER}", corner,
                         "\n".join(lines + [ngspice.write_waves(vectors)]))
     waves = ngspice.run_waves(deck, tmp_path, vectors, name="write")
 
@@ -243,9 +250,35 @@ def test_write_slow_corner_through_kit_inverter(schematic, tmp_path, value):
         vector = "v(q)" if net == "Q" else f"v(xdut.{net})"
         right = (value if net == "Q" else level(net, value)) * vdd
         settled[net] = runner.settling(time[window], waves[vector][window], right, 0.1 * vdd, OPEN[1])
+    title = f"{CELL} write of {value} at {CORNER} on the {kind} netlist"
     if None not in settled.values():
         last = max(settled, key=settled.get)
-        conftest.REPORTS.append((f"{CELL} write of {value} at {CORNER}",
-                                 [f"every storage net and Q within 10 % of its rail {(settled[last] - OPEN[1]) * 1e9:.3f} ns "
-                                  f"after GATE rises ({last} last)"]))
+        conftest.REPORTS.append((title, [f"every storage net and Q within 10 % of its rail "
+                                         f"{(settled[last] - OPEN[1]) * 1e9:.3f} ns after GATE rises ({last} last)"]))
+    else:
+        late = sorted(net for net, moment in settled.items() if moment is None)
+        conftest.REPORTS.append((title, [f"not within 10 % of its rail by the end of the transparent phase: {' '.join(late)}"]
+                                 + failures))
+
+    # A write that the extracted cell misses stays in as a listed miss, and the list must match both ways.
+    if kind == "extracted":
+        listed = write_misses(CORNER)
+        if str(value) in listed:
+            assert failures, f"writing {value} on the extracted netlist is listed in signoff/pending but passes"
+            return
     assert not failures, "\n".join(failures)
+
+
+def write_misses(corner, path=PENDING):
+    """The values whose write on the extracted netlist signoff/pending lists as a miss at this corner."""
+    prefix = f"release:qnul_write_extracted:{corner}:"
+    rows = [line.split()[0] for line in path.read_text().splitlines() if line.strip()]
+    return {row[len(prefix):] for row in rows if row.startswith(prefix)}
+
+
+def test_write_misses_are_read_by_corner(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("release:qnul_write_extracted:slow_1p08V_125C:0      late\n"
+                       "release:qnul_subset_extracted:slow_1p08V_125C:1      late\n")
+    assert write_misses("slow_1p08V_125C", pending) == {"0"}
+    assert write_misses("typ_1p20V_25C", pending) == set()

@@ -11,4 +11,5 @@ class CElement(Pair):
     def check(self, values):
         """The NMOS and PMOS rows; raises ValueError before anything is drawn."""
         # The inner node is a strike target, so it takes no contact and no strap.
-        return draw.plan_series_pair(values["w_n"], values["w_p"], values["l"], values["pitch"], 2)
+        return draw.plan_series_pair(values["w_n"], values["w_p"], values["l"], values["pitch"], 2,
+                                       draw.split(values["pitches"]))

@@ -17,4 +17,5 @@ class ClockedInverter(Pair):
         inputs = values["inputs"]
         if inputs not in (1, 2):
             raise ValueError(f"a clocked inverter takes 1 or 2 data inputs, not {inputs}")
-        return draw.plan_series_pair(values["w_n"], values["w_p"], values["l"], values["pitch"], inputs + 1)
+        return draw.plan_series_pair(values["w_n"], values["w_p"], values["l"], values["pitch"], inputs + 1,
+                                       draw.split(values["pitches"]))

@@ -6,6 +6,7 @@ import klayout.db as db
 from exlatch import layers, template
 
 STRAP_WIDTH = 0.21
+CONTACT_ACTIV = layers.CNT_SIZE + 2 * layers.CNT_ACTIV_ENCLOSURE    # 0.30, the least Activ around a contact
 GRID = 0.005
 STEP = 0.01                    # drawn sizes and pitches, so that their halves stay on the grid
 TAP_CONTACT_LEAST = layers.CNT_SIZE + layers.CNT_SPACE
@@ -20,6 +21,7 @@ class Row:
     bottom: float
     top: float
     rows: list                 # y of every diffusion contact
+    pad: tuple = None          # bottom and top of the contact pads of a device narrower than a contact
 
     @property
     def centres(self):
@@ -143,11 +145,26 @@ def activ_band(kind, width):
     return round(bottom, 3), round(top, 3)
 
 
+def narrow_pitch(length):
+    """Least pitch around a gate whose diffusion is narrower than a contact, so Gat.d holds to the pads."""
+    return round(length + 2 * (CONTACT_ACTIV / 2 + layers.GAT_SPACE_ACTIV), 3)
+
+
 def plan_row(kind, width, lengths, pitches, contacts=None):
     """Check a row of gates sharing diffusion, diffusion columns from x = 0, and return where it goes."""
     bottom, top = activ_band(kind, width)
     on_step("width", width)
-    rows = contact_rows(bottom, top)
+    pad = None
+    if width < CONTACT_ACTIV - 1e-9:
+        # A device narrower than a contact gets a contact pad on each contacted column (a dog-bone).
+        if width < layers.ACT_WIDTH - 1e-9:
+            raise ValueError(f"width {width} um is below the {layers.ACT_WIDTH} um Activ width")
+        narrow = [pitch for pitch, length in zip(pitches, lengths) if pitch < narrow_pitch(length) - 1e-9]
+        if narrow:
+            raise ValueError(f"width {width} um is too narrow for a contact, so each gate needs a pitch of at least "
+                             f"{narrow_pitch(max(lengths))} um for the contact pads")
+        pad = activ_band(kind, CONTACT_ACTIV)
+    rows = contact_rows(*(pad or (bottom, top)))
     gates = len(lengths)
     if gates < 1:
         raise ValueError("a row needs at least one gate")
@@ -167,13 +184,13 @@ def plan_row(kind, width, lengths, pitches, contacts=None):
     columns = [0.0]
     for pitch in pitches:
         columns.append(round(columns[-1] + pitch, 3))
-    return Row(kind, list(lengths), columns, contacts, bottom, top, rows)
+    return Row(kind, list(lengths), columns, contacts, bottom, top, rows, pad)
 
 
-def plan_series_pair(width_n, width_p, length, pitch, gates):
+def plan_series_pair(width_n, width_p, length, pitch, gates, pitches=None):
     """NMOS and PMOS rows of gates in series on shared columns, with contacts on the end columns only."""
     lengths = [length] * gates
-    pitches = pitch_list(lengths, pitch)
+    pitches = pitch_list(lengths, pitch, pitches)
     contacts = [True] + [False] * (gates - 1) + [True]
     return [plan_row(kind, width, lengths, pitches, contacts) for kind, width in (("n", width_n), ("p", width_p))]
 
@@ -195,6 +212,8 @@ def row(cell, plan):
     for x, flag in zip(plan.columns, plan.contacts):
         if not flag:
             continue
+        if plan.pad:
+            box(cell, layers.ACTIV, x - CONTACT_ACTIV / 2, plan.pad[0], x + CONTACT_ACTIV / 2, plan.pad[1])
         for y in plan.rows:
             square(cell, layers.CONT, x, y, layers.CNT_SIZE)
         box(cell, layers.METAL1, x - STRAP_WIDTH / 2, strap_bottom, x + STRAP_WIDTH / 2, strap_top)

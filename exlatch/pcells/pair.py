@@ -12,6 +12,7 @@ class Pair(db.PCellDeclarationHelper):
         self.param("w_p", self.TypeDouble, "PMOS width (um)", default=0.3)
         self.param("l", self.TypeDouble, "Length (um)", default=0.13)
         self.param("pitch", self.TypeDouble, "Diffusion column pitch (um, 0 for the least)", default=0.0)
+        self.param("pitches", self.TypeString, "Pitch of each gate (um, comma list, overrides pitch)", default="")
 
     def produce_impl(self):
         for plan in self.check(draw.parameter_values(self)):
