@@ -6,7 +6,7 @@ Exlatch is a standard-cell library for IHP SG13G2 whose storage cells must survi
 Cells as built
 --------------
 
-The cells below are built from their xschem schematics through layout, LEF, Liberty at both corners and Verilog, and ``signoff run signoff/exlatch.toml`` judges all of them. ``signoff/pending`` holds no row against their checks except the two hardening rows of exl_dicelat_1 (``dicel_single`` and ``dicel_pair_spacing``), whose benches are not built yet.
+The cells below are built from their xschem schematics through layout, LEF, Liberty at both corners and Verilog, and ``signoff run signoff/exlatch.toml`` judges all of them. ``signoff/pending`` holds no row against their checks except the two hardening rows of exl_dicelat_1 (``dicel_single`` and ``dicel_pair_spacing``), whose benches are not built yet. exl_qnulat_1 is drawn as well and passes the layout checks, but it has no Liberty or Verilog view yet.
 
 .. list-table::
    :header-rows: 1
@@ -18,6 +18,9 @@ The cells below are built from their xschem schematics through layout, LEF, Libe
    * - exl_dicelat_1
      - latch with one DICE cell, transparent while GATE is high
      - 12.00 x 7.56
+   * - exl_qnulat_1
+     - latch with five DICE cells and 40 C-elements, transparent while GATE is high (layout views only)
+     - 146.88 x 7.56
    * - exl_inv_1
      - inverter
      - 2.88 x 7.56
@@ -36,9 +39,9 @@ The cells below are built from their xschem schematics through layout, LEF, Libe
 
 exl_dicelat_1 is the plain DICE latch against which the QNU latch will be measured. Its DICE cell holds n0 to n3, the even nodes at one value and the odd nodes at the other. An input inverter drives d_n onto the even nodes, and a second inverter on d_n drives d_p onto the odd nodes, each node through its own transmission gate, so the D pin loads one inverter gate. One local clock pair (clk_n, clk_p) opens all four transmission gates, and an output inverter drives Q from n0. That single clock pair is the known weakness of the cell.
 
-The layouts are drawn by Python scripts from five KLayout PCells of our own: Stack, TransmissionGate, ClockedInverter, CElement and GuardRingFrame. The gallery cell exl_pcells places them over their options and is judged by signoff as a block. It holds 150 devices in 25 frames, among them four C-elements and four clocked inverters, and is clean in signoff's ``drc`` and ``lvs`` checks. So far ClockedInverter and CElement are placed only in the gallery. The routed block exl_hitreg holds nine DICE latches, buffers, an inverter and both tie cells. It stays open in ``signoff/pending`` until the QNU cells, the clock gate and the clock mux join it. Its other row there is for the constant ID outputs, which ``logic`` cannot judge and ``tests/test_hitreg.py`` checks instead.
+The layouts are drawn by Python scripts from five KLayout PCells of our own: Stack, TransmissionGate, ClockedInverter, CElement and GuardRingFrame. The gallery cell exl_pcells places them over their options and is judged by signoff as a block. It holds 166 devices in 27 frames, among them five C-elements, five clocked inverters and four stacks narrower than a contact, and is clean in signoff's ``drc`` and ``lvs`` checks. exl_qnulat_1 places the CElement and ClockedInverter PCells as well. The routed block exl_hitreg holds nine DICE latches, buffers, an inverter and both tie cells. It stays open in ``signoff/pending`` until the QNU cells, the clock gate and the clock mux join it. Its other row there is for the constant ID outputs, which ``logic`` cannot judge and ``tests/test_hitreg.py`` checks instead.
 
-The QNU latch exl_qnulat_1 is proven on its schematic but not drawn, so it has no layout, LEF, Liberty or Verilog yet. The flip-flop exl_qnudff_1, the clock gate exl_icg_1, the clock mux exl_gfcmux_1, the hardening benches on extracted netlists, and the cut-feedback fault are not built yet. Each of them has a row in ``signoff/pending``. The storage study of exl_qnulat_1 has run on its schematic (``doc/hardening.md``), and its whole list has not.
+The QNU latch exl_qnulat_1 is proven on its schematic and drawn in five DICE groups side by side, with its even nodes on Metal3 across the whole cell. signoff's ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` checks pass for it. Its extracted netlist carries 48 to 70 fF of wiring on each even node, about ten times the estimate with which the storage study sized the core, and on it the CI subset and the write test miss cases that ``signoff/pending`` lists (finding L3). It has no Liberty or Verilog yet. The flip-flop exl_qnudff_1, the clock gate exl_icg_1, the clock mux exl_gfcmux_1, the hardening benches on extracted netlists, and the cut-feedback fault are not built yet. Each of them has a row in ``signoff/pending``. The storage study of exl_qnulat_1 has run on its schematic (``doc/hardening.md``), and its whole list has not.
 
 QNU latch on its schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -69,7 +72,7 @@ QNU latch on its schematic
      - PMOS 1.60/0.13, NMOS 0.80/0.13
    * - six local clock pairs, one per DICE and one for the output stage
      - 24
-     - PMOS 0.75/0.13 and 1.12/0.13, NMOS 0.50/0.13 and 0.74/0.13
+     - PMOS 2.00/0.13 and 2.00/0.13, NMOS 1.00/0.13 and 1.50/0.13 (finding L4)
    * - transmission gate on q_n
      - 2
      - 0.50/0.13 both devices
@@ -84,7 +87,7 @@ Each odd node reads the eight even nodes of the other four DICE once, two at a t
 
 Strikes are run by ``exlatch/upset/``. A strike is a double-exponential current with a rise time of 5 ps and a fall time of 50 ps. Its direction is set by the collecting diffusion, which is read from the netlist's devices (n+ pulls the net down, p+ pulls it up). Every case is its own instance of the cell in a shared ngspice run, ten cases to a run. The cell is written at the operating point with GATE high. GATE falls at 0.3 ns, D turns against the stored value at 0.4 ns, and the strike comes at 0.6 ns and is followed for 1.5 ns. Recovery time runs from the strike until the last storage net and Q are back within 10 % of VDD of their right rails. A case still out when the window closes is counted as not recovered and does not stop the run. The maximum step is 20 ps, because 2 ps moved no recovery time of twenty cases at the slow corner by more than 3 ps.
 
-The CI subset in ``tests/test_qnulat_upset.py`` strikes the schematic with estimated wiring of 6 fF on each even node and 2 fF on each odd node, at both corners, at both stored values and with 100 fC per net. A set of several nets is struck from the side that pushes each net off its level. It holds 166 cases a corner:
+The CI subset in ``tests/test_qnulat_upset.py`` strikes the schematic with estimated wiring of 6 fF on each even node and 2 fF on each odd node, and the extracted netlist with its own wiring, at both corners, at both stored values and with 100 fC per net. A set of several nets is struck from the side that pushes each net off its level. It holds 166 cases a corner:
 
 - every single of n0 to n19 and q_n, from each diffusion side the net has
 - the pairs (n0, n2) and (n1, n3) of every DICE, in that DICE's indices
@@ -94,7 +97,7 @@ The CI subset in ``tests/test_qnulat_upset.py`` strikes the schematic with estim
 - the quadruples (n0, n2, n4, n16), (n0, n2, n6, n8) and (n0, n2, n8, n10), which failed in earlier probes of the bare core
 - one two-DICE set of each failure class of the storage study, (n1, n2, n5, n7), (n0, n2, n16, n19), (n0, n2, n4, n7) and (n0, n2, n5, n6)
 
-The test pinned to one core on the tree of 5da43ad, with the four class sets added, gave these results.
+The test pinned to one core on the tree of 5da43ad, with the four class sets added, gave these results on the schematic. The run on the tree of fe55ef0, with the wider clock pairs, gave the same figures within 2 ps. On the extracted netlist it recovered 163 of 166 cases at the typical corner and 103 at the slow corner (finding L3).
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +201,7 @@ The first review read the architecture against the requirements and the kit's ru
      - A stack middle net holding 0 was driven up, while its n+ diffusion really pulls it below ground and flips the odd node above.
      - high
      - The collecting diffusion sets the direction (n+ down, p+ up). A net with both kinds is struck on each side, and the reachable sets take every diffusion on the struck side of the well edge.
-     - The strike runner takes the direction from the diffusions of the netlist's devices. ``tests/test_upset_runner.py`` strikes a bare 10 fF capacitor through an n+ and a p+ diffusion and requires a move of Q/C within 1 %, down and up. A strike from a side the net has no diffusion of fails. The floating NMOS stack test is not written, and the reachable sets come with the spacing tool, which is not built yet.
+     - The strike runner takes the direction from the diffusions of the netlist's devices. ``tests/test_upset_runner.py`` strikes a bare 10 fF capacitor through an n+ and a p+ diffusion and requires a move of Q/C within 1 %, down and up. A strike from a side the net has no diffusion of fails. The floating NMOS stack test is not written. The spacing tool (``exlatch/upset/spacing.py``) reads each net's n+ and p+ diffusions from the kit's LVS extraction of the layout, and ``tests/test_spacing.py`` checks that a strike on one side of the well edge reaches only that side's diffusions. The reachable sets come with the upset bench on the extracted cell, which is not built yet.
    * - 6
      - Hold-phase stimulus not stated
      - With D equal to the stored value, a strike on a clock net tests nothing.
@@ -216,7 +219,7 @@ The first review read the architecture against the requirements and the kit's ru
      - Under a layout fault only top-cell labels survive, and the bench crashed when it found no n0 to n19 or a case that never recovered.
      - high
      - Every storage net is labelled on the text purpose in the top cell. A case that never recovers is a counted failure, and the bench still exits 0.
-     - For the strike runner, ``tests/test_upset_runner.py`` counts a DICE pair that flips exl_dicelat_1 as a failure and not a crash, and fails on a strike at a missing net. The benches on extracted cells and the labels of exl_qnulat_1 are not built yet. For exl_dicelat_1, ``cells/exl_dicelat_1/layout.py`` labels n0 to n3 on Metal1 text in the top cell, and ``tests/test_dicelat_write.py`` reads those nets from the extracted netlist.
+     - For the strike runner, ``tests/test_upset_runner.py`` counts a DICE pair that flips exl_dicelat_1 as a failure and not a crash, and fails on a strike at a missing net. ``cells/exl_qnulat_1/layout.py`` labels n0 to n19, q_n and the d_n and local clock nets on Metal1 text in the top cell, and the CI subset strikes those nets by name on the extracted netlist. The benches on extracted cells are not built yet. For exl_dicelat_1, ``cells/exl_dicelat_1/layout.py`` labels n0 to n3 on Metal1 text in the top cell, and ``tests/test_dicelat_write.py`` reads those nets from the extracted netlist.
    * - 9
      - Storage strike in the clock gate reached GCLK
      - At 100 fC the DICE node feeding the NAND stays above VDD/2 long enough to pulse GCLK.
@@ -228,7 +231,7 @@ The first review read the architecture against the requirements and the kit's ru
      - The single d_n net must write ten contested nodes at the slow corner, and an upset of it near the closing edge writes every DICE.
      - medium
      - Six input inverters from D, one per DICE and one for the output path, each sized to write at the slow corner.
-     - ``tests/test_dicelat_write.py`` writes 0 then 1 and 1 then 0 into exl_dicelat_1 at the slow corner (mos_ss, 1.08 V, 125 C) within a 2 ns transparent phase, on the schematic netlist and on the one that ``signoff extract`` writes. It checks n0 to n3 and Q just before GATE falls and 1 ns after, with D turned against the stored value in between. ``tests/test_qnulat_schematic.py`` writes 0 and 1 into the schematic of exl_qnulat_1 with its six inverters at the slow corner (S1). The extracted exl_qnulat_1 is not built yet.
+     - ``tests/test_dicelat_write.py`` writes 0 then 1 and 1 then 0 into exl_dicelat_1 at the slow corner (mos_ss, 1.08 V, 125 C) within a 2 ns transparent phase, on the schematic netlist and on the one that ``signoff extract`` writes. It checks n0 to n3 and Q just before GATE falls and 1 ns after, with D turned against the stored value in between. ``tests/test_qnulat_schematic.py`` writes 0 and 1 into exl_qnulat_1 with its six inverters at the slow corner (S1), on the schematic and on the extracted netlist. The schematic settles in 0.758 ns. The extracted cell is not settled at the end of the 1 ns transparent phase at either value, and both writes are listed misses in ``signoff/pending`` (finding L3).
    * - 11
      - CI too slow for 2 cores
      - 47 minutes on 8 cores is about 140 on 2, and recounting the ngspice runs made it worse.
@@ -246,7 +249,7 @@ The first review read the architecture against the requirements and the kit's ru
      - The NMOS band sat 0.25 um from the tap pSD (pSD.j needs 0.30), Metal1 tracks sat 0.12 um from the rails (M1.e needs 0.22), and guard stripes across the middle blocked twelve crossings.
      - high
      - 7.56 um rows with an open middle channel. Guard bands are the rail taps and vertical stripes, with closed rings only around groups without crossings. Inner Metal2 stays away from pin columns.
-     - ``tests/test_template.py`` checks pSD.j from the NMOS band to the tap pSD and M1.e from the first and last channel tracks to the rails. The assembler refuses a pin without two Metal2 tracks clear of inner Metal2, which ``tests/test_assemble.py`` checks. signoff's ``drc`` and ``abutment`` checks judge every row cell of the library (exl_tap_1, the four fill cells, exl_dicelat_1, exl_inv_1, exl_buf_1, exl_tiehi and exl_tielo), and ``drc`` judges the open and closed frames of exl_pcells. The twelve crossings belong to exl_qnulat_1, which is not drawn yet.
+     - ``tests/test_template.py`` checks pSD.j from the NMOS band to the tap pSD and M1.e from the first and last channel tracks to the rails. The assembler refuses a pin without two Metal2 tracks clear of inner Metal2, which ``tests/test_assemble.py`` checks. signoff's ``drc`` and ``abutment`` checks judge every row cell of the library (exl_tap_1, the four fill cells, exl_dicelat_1, exl_inv_1, exl_buf_1, exl_tiehi and exl_tielo), and ``drc`` judges the open and closed frames of exl_pcells. In exl_qnulat_1 the inner guard stripes between the five DICE groups stay open across the channel, and every Metal1 track, Metal2 stub and Metal3 bus crosses them. ``drc`` and ``abutment`` judge the cell, and ``tests/test_assemble.py`` checks that the assembler keeps devices 0.49 um from an inner stripe and splits the pSD at it.
    * - 14
      - Height rule wrong
      - The height had to be a common multiple of 0.42 and 0.48 um, though only the horizontal pitch matters.
@@ -326,13 +329,13 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
      - At 100 fC a struck node stays near 2.2 V for about 200 ps, so a C-element with both inputs struck overpowers the right one and flips a second DICE. A mixed table at the best sizes found failed 39 of the 2,478 cases, all quadruples. A third C-element per odd node, or C-elements on the even nodes, failed 45 at best.
      - high
      - Four C-elements on each odd node, 40 in the core. The storage list stays the release gate, and the layout keeps every set that still fails out of reach of one strike.
-     - The storage study ran the mixed two-C-element table beside the cell. At the best sizes found for it, it failed 252 of the 2,478 rotation-distinct cases at the typical corner and 2,153 at the slow corner, where even single strikes on n0 and n2 take more than 1.0 ns. The cell at its chosen sizes recovers every case of its study list at both corners (``doc/hardening.md``). The whole list (``release:storage_study``), the layout of exl_qnulat_1 and its spacing tool are not built yet.
+     - The storage study ran the mixed two-C-element table beside the cell. At the best sizes found for it, it failed 252 of the 2,478 rotation-distinct cases at the typical corner and 2,153 at the slow corner, where even single strikes on n0 and n2 take more than 1.0 ns. The cell at its chosen sizes recovers every case of its study list at both corners (``doc/hardening.md``). In the drawn cell the spacing tool finds that one strike reaches storage nets of three DICE at a radius of 15.3 um at the least, and the nearest failing set of the storage study, n1, n3, n5, n7 of sizes D, at 16.6 um. The whole list is not run (``release:storage_study``).
    * - 3.1
      - A thesis quadruple and slow-corner triples failed
      - In the two-C-element core the set n0, n2, n4, n6 of "Latch resilient to quadruple-node upsets", section 5.3, failed at both stored values and both corners. At the slow corner (n0, n6, n8) and (n0, n6, n18) failed as well.
      - high
      - A failing set stays in its list and is a listed miss in ``signoff/pending``. The claim of the cell is stated per corner from the storage list, and the layout keeps failing sets apart, as the spacing tool measures.
-     - The CI subset holds the thesis's sets and fails when its misses and the listed rows differ. n0, n2, n4, n6 recovered late at the slow corner at sizes D (1.043 ns, even nodes at 1) and recovers at both corners at the chosen sizes. The storage study recovers (n0, n6, n8) and (n0, n6, n18), and every other set of its list, at both corners. The layout and the spacing tool are not built yet.
+     - The CI subset holds the thesis's sets and fails when its misses and the listed rows differ. n0, n2, n4, n6 recovered late at the slow corner at sizes D (1.043 ns, even nodes at 1) and recovers at both corners at the chosen sizes. The storage study recovers (n0, n6, n8) and (n0, n6, n18), and every other set of its list, at both corners. In the drawn cell the least same-value pair is 3.4 um of strike radius apart (n1 and n3 of every DICE), the even pairs 10.1 um, and no failing set of the storage study is reached below 16.6 um. ``qnul_safe_radius``, the bench that runs the reachable sets, is not built yet.
    * - 3.4
      - Cutting one C-element is not caught
      - In the two-C-element core a single cut C-element only slowed recovery, and no feedback case separated it without failing the intact latch at the slow corner with estimated wiring.
@@ -344,7 +347,7 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
      - Each even node drives eight C-element inputs and about 6 fF of wire. At the first sizes tried, with 6 fF on each even node and 2 fF on each odd node, n0 settled in 0.93 ns at the slow corner, (n0, n2) in 1.02 ns and n0, n2, n4, n6 in 1.17 ns.
      - high
      - Schematic runs carry the estimated wiring until the extracted cell gives its own. Sizing aims at 0.8 ns or less at the slow corner for every single, pair and triple, which sizes D met on the bare core.
-     - The storage study carries the wiring. At the slow corner the slowest single, pair and triple of its list take 0.539, 0.666 and 0.733 ns, and the slowest quadruple 0.895 ns (``doc/hardening.md``). ``qnul_recovery`` on the extracted cell is not built yet.
+     - The storage study carries the wiring. At the slow corner the slowest single, pair and triple of its list take 0.539, 0.666 and 0.733 ns, and the slowest quadruple 0.895 ns (``doc/hardening.md``). The drawn cell carries 48 to 70 fF on each even node, and the estimate did not hold (finding L3). ``qnul_recovery`` on the extracted cell is not built yet.
    * - 4.2
      - The feedback list flipped the whole core
      - The list took the two even nodes of x's DICE and one input of each of two of x's C-elements, which spans three DICE. For n1, the set n0, n2, n4, n12 with the even nodes at 1 left all twenty nodes wrong at 3 ns, so the fault could not turn its row from pass to fail.
@@ -367,7 +370,7 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
 Found on the built latch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two faults were measured on exl_dicelat_1 after it was built and one on the schematic of exl_qnulat_1. All three are repaired.
+Two faults were measured on exl_dicelat_1 after it was built, one on the schematic of exl_qnulat_1 and two on its extracted netlist. L3 is open.
 
 .. list-table::
    :header-rows: 1
@@ -393,3 +396,13 @@ Two faults were measured on exl_dicelat_1 after it was built and one on the sche
      - At sizes D the ten transmission gates could not write the even nodes at the slow corner. Gates of 4.0 um from input inverters of 6.0/4.0 um (PMOS/NMOS width) still left four nets unwritten. Ten more gates that wrote the odd nodes as well lost to the four C-elements on each odd node.
      - Each even-node DICE device has a series device at its rail, which the DICE's own local clock pair turns off while GATE is high, so the write meets no keeper. The series devices slow recovery. In the first sizing runs a single strike on n0 at the slow corner recovered in 0.62 ns with series devices of 2.0/0.8 um and in 0.55 ns with 3.0/1.2 um. The storage study then set them to PMOS 2.00/0.13 and NMOS 1.60/0.13, because one row of the template holds 2.0 um, and set the input inverters to 1.60/0.80 um and kept the gates at 0.80/0.80 um.
      - ``tests/test_qnulat_schematic.py`` writes 0 and 1 at the slow corner with D driven by the kit's sg13g2_inv_1. It requires n0 to n19, q_n and Q within 10 % of their rails 50 ps before GATE falls and 1 ns after, and prints the time at which the last of them settles after GATE rises. At the sizes of 99c6f72 that was 0.81 ns (n10, writing 0).
+   * - L3
+     - Wiring of the drawn exl_qnulat_1
+     - Each even node runs the whole 146.88 um cell on Metal3 and carries 48 to 70 fF of wiring, against the 6 fF with which the storage study sized the core. On the extracted netlist the CI subset misses 3 cases at the typical corner and 63 at the slow corner, among them every even single struck from its n+ side at the slow corner (up to 1.086 ns), and neither write settles within the 1 ns transparent phase at the slow corner.
+     - Open. The even nodes lie side by side on Metal3, so they load neither a write nor a strike on several of them, and D and GATE keep off the storage and clock nets. A probe on a copy of the extracted netlist with the even-node devices and their series devices twice as wide missed 8 cases at the slow corner. The core must be sized again with the extracted wiring in the storage study.
+     - Every miss stands in ``signoff/pending`` with its time (``release:qnul_subset_extracted`` and ``release:qnul_write_extracted``), and ``tests/test_qnulat_upset.py`` and ``tests/test_qnulat_schematic.py`` fail when the misses and the rows differ.
+   * - L4
+     - Local clocks of exl_qnulat_1 too slow for the layout
+     - With the clock pairs of the storage study (0.50/0.75 and 0.74/1.12 um) and 12 to 13 fF of wiring on each clock net, ck_p reached half VDD 0.34 ns after GATE at the slow corner. D, turned by the strike runner 0.1 ns after GATE, moved the even nodes by 0.2 V through the still open gates.
+     - The clock pairs are 1.00/2.00 and 1.50/2.00 um, drawn as two fingers each, and close the gates in 0.17 ns, with the even nodes moving less than 0.05 V. On the schematic the CI subset gives the figures of the smaller pairs within 2 ps.
+     - The CI subset on the extracted netlist checks every storage net within 10 % of its rail 50 ps before each strike and stops on a cell that is not written. The storage study has not been run again with the wider pairs.

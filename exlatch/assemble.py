@@ -137,7 +137,7 @@ class Assembly:
                 raise LayoutError(f"{self.name}: {column} um is both a diffusion and a gate column")
             if kind in record and record[kind]["net"] != net:
                 raise LayoutError(f"{self.name}: {column} um {kind} side holds {record[kind]['net']} and {net}")
-            side = {"net": net, "activ": (plan.bottom, plan.top)}
+            side = {"net": net, "activ": plan.extent}
             if role == "gate":
                 side["length"] = detail
             elif detail:
@@ -498,6 +498,7 @@ class Assembly:
             boxes = [(record["x"], record["p"]["activ"][0]) for record in self.records.values()
                      if "p" in record and left < record["x"] < right]
             if boxes:
+                # The pSD.i margin below the lowest Activ also covers pSD.c there, contact pads included.
                 draw.box(self.top, layers.PSD, min(x for x, _ in boxes) - margin,
                          min(y for _, y in boxes) - layers.PSD_ENCLOSE_PGATE,
                          max(x for x, _ in boxes) + margin, template.PMOS_TOP + layers.PSD_ENCLOSE_PGATE)

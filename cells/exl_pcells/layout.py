@@ -208,6 +208,12 @@ for kind in ("n", "p"):
     gallery.stack(f"{kind}3_wide_pitches", kind=kind, devices=3, w=0.30, l="0.5,0.13,0.26",
                   pitches="1.0,0.6,0.8", contacts="1,0,1,1")
 
+# NARROW DEVICES
+# Below a contact's width each contacted column gets a contact pad, which needs the wider pitch.
+for kind in ("n", "p"):
+    gallery.stack(f"{kind}1_narrow", kind=kind, devices=1, w=0.15, pitch=0.57)
+    gallery.stack(f"{kind}2_narrow", kind=kind, devices=2, w=0.20, l="0.13,0.5", pitches="0.57,0.94", contacts="1,0,1")
+
 # TRANSMISSION GATES
 gallery.gate("t1", w_n=0.30, w_p=0.30)
 gallery.gate("t2", w_n=0.50, w_p=0.75, l=0.5)
@@ -219,12 +225,14 @@ gallery.celement("ce1", w_n=0.30, w_p=0.60)
 gallery.celement("ce2", w_n=0.50, w_p=0.75, l=0.26)
 gallery.celement("ce3", w_n=0.74, w_p=1.12)
 gallery.celement("ce4", w_n=0.40, w_p=0.60, pitch=0.64)
+gallery.celement("ce5", w_n=0.30, w_p=0.60, pitches="0.51,0.82")
 
 # CLOCKED INVERTERS
 gallery.clocked_inverter("ci1", inputs=1, w_n=0.30, w_p=0.45)
 gallery.clocked_inverter("ci2", inputs=1, w_n=0.64, w_p=1.00, l=0.26)
 gallery.clocked_inverter("ci3", inputs=2, w_n=0.40, w_p=0.60)
 gallery.clocked_inverter("ci4", inputs=2, w_n=0.74, w_p=1.12)
+gallery.clocked_inverter("ci5", inputs=2, w_n=0.50, w_p=0.75, pitches="0.51,0.51,0.82")
 
 # FRAMES
 # Small frames come first, so that they take the single devices and gates.

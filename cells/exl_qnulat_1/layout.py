@@ -44,7 +44,7 @@ class Latch:
 
     def __init__(self):
         self.columns = {}      # name -> x
-        self.groups = []       # (left stripe x, right stripe x)
+        self.groups = []       # (site of the left guard stripe, DICE)
         self.steps = []        # placement calls, replayed once the frame width is known
 
     # PLACEMENT
@@ -187,7 +187,6 @@ class Latch:
         rows = [row for row in schematic.celements() if row[0] == node]
         pitches = (PITCH, STUB_PITCH)
         span = sum(pitches)
-        outputs = []
         for pair in range(2):
             for side, (_, first, second) in enumerate(rows[2 * pair:2 * pair + 2]):
                 number = 2 * pair + side
@@ -198,7 +197,7 @@ class Latch:
                     self.steps.append(("celement", x, pitches, (nets_n, nets_p)))
                     self.put(f"{stem}_first", x + PITCH / 2)
                     self.put(f"{stem}_second", x + PITCH + STUB_PITCH / 2)
-                    outputs.append(self.put(f"{node}_out{pair}", x + span))
+                    self.put(f"{node}_out{pair}", x + span)
                 else:
                     nets_n = [node, second, f"{stem}_n", first, "VSS"]
                     nets_p = [node, second, f"{stem}_p", first, "VDD"]
@@ -206,7 +205,7 @@ class Latch:
                     self.put(f"{stem}_second", x + span + STUB_PITCH / 2)
                     self.put(f"{stem}_first", x + span + STUB_PITCH + PITCH / 2)
             x += 2 * span
-        return x, outputs
+        return x
 
     def group(self, left_stripe, dice):
         """One DICE: a and b at the left end, c and d at the right, the write path in the middle."""
@@ -214,9 +213,9 @@ class Latch:
         x = self.stacks(x, dice, mirrored=True) + GAP
         x = self.write_gate(x, dice, schematic.node(4 * dice), node_left=True) + GAP
         x = self.odd_devices(x, dice, 1, node_left=False) + GAP
-        x, _ = self.celements(x, dice, 1)
+        x = self.celements(x, dice, 1)
         x = self.write_path(x + GAP, dice + 1) + GAP
-        x, _ = self.celements(x, dice, 3)
+        x = self.celements(x, dice, 3)
         self.put(f"jog{dice}", x + JOG_GAP / 2)
         x = self.odd_devices(x + JOG_GAP, dice, 3, node_left=True) + GAP
         x = self.write_gate(x, dice, schematic.node(4 * dice + 2), node_left=False) + GAP

@@ -41,9 +41,10 @@ HOLD_N = (1.60, 0.13)
 # within 10 % of its rail in 0.81 ns at the slow corner with D from sg13g2_inv_1.
 WRITE_GATE = {"n": (0.80, 0.13), "p": (0.80, 0.13)}
 INPUT_INVERTER = {"n": (0.80, 0.13), "p": (1.60, 0.13)}
-# Each local clock pair drives about 20 fF of wiring across its group in the layout, and at 0.50/0.75 and
-# 0.74/1.12 um ck_p fell 0.35 ns after GATE at the slow corner, after D had already moved. These sizes close
-# the write gates in 0.14 ns on the extracted cell. The layout draws each as two fingers.
+# Each local clock pair drives 12 to 13 fF of wiring across its group in the layout. At 0.50/0.75 and
+# 0.74/1.12 um, ck_p reached half VDD 0.34 ns after GATE at the slow corner on the extracted cell, so a change
+# of D 0.1 ns after GATE still moved the even nodes by 0.2 V. These sizes take 0.17 ns, and the layout draws
+# each device as two fingers.
 CLOCK_FIRST = {"n": (1.00, 0.13), "p": (2.00, 0.13)}
 CLOCK_SECOND = {"n": (1.50, 0.13), "p": (2.00, 0.13)}
 

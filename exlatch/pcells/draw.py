@@ -24,6 +24,13 @@ class Row:
     pad: tuple = None          # bottom and top of the contact pads of a device narrower than a contact
 
     @property
+    def extent(self):
+        """Bottom and top of all the row's Activ, contact pads included."""
+        if self.pad is None:
+            return self.bottom, self.top
+        return min(self.bottom, self.pad[0]), max(self.top, self.pad[1])
+
+    @property
     def centres(self):
         return [round((left + right) / 2, 4) for left, right in zip(self.columns, self.columns[1:])]
 
@@ -219,7 +226,8 @@ def row(cell, plan):
         box(cell, layers.METAL1, x - STRAP_WIDTH / 2, strap_bottom, x + STRAP_WIDTH / 2, strap_top)
 
     if plan.kind == "p":
-        box(cell, layers.PSD, left - layers.PSD_ENCLOSE_PACTIV_NWELL, bottom - layers.PSD_ENCLOSE_PGATE,
+        low = min(bottom - layers.PSD_ENCLOSE_PGATE, plan.extent[0] - layers.PSD_ENCLOSE_PACTIV_NWELL)
+        box(cell, layers.PSD, left - layers.PSD_ENCLOSE_PACTIV_NWELL, low,
             right + layers.PSD_ENCLOSE_PACTIV_NWELL, top + layers.PSD_ENCLOSE_PGATE)
 
 

@@ -26,6 +26,7 @@ The tools come with the machine: KLayout (and its Python module), xschem with th
 | cell | function | ports | size (um) |
 |---|---|---|---|
 | exl_dicelat_1 | latch, transparent while GATE is high, one DICE cell | D, GATE, Q, VDD, VSS | 12.00 x 7.56 |
+| exl_qnulat_1 | latch, transparent while GATE is high, five DICE cells and 40 C-elements | D, GATE, Q, VDD, VSS | 146.88 x 7.56 |
 | exl_inv_1 | inverter | A, Y, VDD, VSS | 2.88 x 7.56 |
 | exl_buf_1 | buffer, two inverters | A, X, VDD, VSS | 3.84 x 7.56 |
 | exl_tiehi | constant 1 | L_HI, VDD, VSS | 2.40 x 7.56 |
@@ -35,7 +36,7 @@ The tools come with the machine: KLayout (and its Python module), xschem with th
 
 A tie cell drives its output through one transistor whose gate is held by a diode-connected transistor of the other type, so no gate sits on a rail. That inner node (`bias`) sits a subthreshold voltage off its rail, 83 mV above VSS in exl_tiehi at the typical corner on the schematic. `tests/test_row_cells.py` checks the truth table of the four cells at both corners on the schematic and extracted netlists.
 
-The other cells of the release are listed in `signoff/pending` until they are built. exl_qnulat_1, below, exists as a schematic only. `exl_pcells` is not a library cell. It is the PCell gallery described below, signed off as a block.
+The other cells of the release are listed in `signoff/pending` until they are built. exl_qnulat_1, below, is drawn and signed off as a layout, but it has no Liberty or Verilog view yet, so it stands in `signoff/exlatch.toml` as a `[[cell]]` entry beside `[library] cells`, which the characteriser reads, and the platform of the routed block leaves it out. `exl_pcells` is not a library cell. It is the PCell gallery described below, signed off as a block.
 
 ## QNU latch on its schematic
 
@@ -56,10 +57,10 @@ exl_qnulat_1 is a latch, transparent while GATE is high, with ports D, GATE, Q, 
 | C-elements | 160 | PMOS 0.60/0.13, NMOS 0.30/0.13 |
 | transmission gates on the even nodes | 20 | PMOS 0.80/0.13, NMOS 0.80/0.13 |
 | input inverters (d_n1 to d_n6) | 12 | PMOS 1.60/0.13, NMOS 0.80/0.13 |
-| local clock pairs (ck_n1 to ck_n6, ck_p1 to ck_p6) | 24 | PMOS 0.75 and 1.12, NMOS 0.50 and 0.74, L 0.13 |
+| local clock pairs (ck_n1 to ck_n6, ck_p1 to ck_p6) | 24 | PMOS 2.00 and 2.00, NMOS 1.00 and 1.50, L 0.13 |
 | output transmission gate, two clocked inverters on (n1, n9) and (n5, n13), output inverter | 16 | see the schematic |
 
-The storage study on the schematic chose the core sizes, starting from sizes D of earlier probes of the bare core (doc/hardening.md). The even-node devices hold their nodes against any transmission gate of a sensible size at the slow corner: at sizes D, gates of 4.0 um from 6.0/4.0 um inverters still left four nets unwritten, and writing the odd nodes too lost to the four C-elements on each. So each even-node device has a series device at its rail, which the DICE's own clock pair turns off while GATE is high. The transmission gates then meet no keeper, and a struck clock pair still reaches one DICE only. `tests/test_qnulat_schematic.py` writes 0 and 1 at the slow corner with D driven by the kit's sg13g2_inv_1, and every storage net and Q is within 10 % of its rail 50 ps before GATE falls, after a 1 ns transparent phase, and 1 ns after it falls. The last net settles 0.81 ns after GATE rises. The same file compares every C-element of the netlist with the table above and checks that the core maps onto itself when every node index moves by 4.
+The storage study on the schematic chose the core sizes, starting from sizes D of earlier probes of the bare core (doc/hardening.md). The local clock pairs were 0.50/0.75 um (NMOS/PMOS) and 0.74/1.12 um in the study and were widened for the layout's wiring, as described below under the layout. The even-node devices hold their nodes against any transmission gate of a sensible size at the slow corner: at sizes D, gates of 4.0 um from 6.0/4.0 um inverters still left four nets unwritten, and writing the odd nodes too lost to the four C-elements on each. So each even-node device has a series device at its rail, which the DICE's own clock pair turns off while GATE is high. The transmission gates then meet no keeper, and a struck clock pair still reaches one DICE only. `tests/test_qnulat_schematic.py` writes 0 and 1 at the slow corner with D driven by the kit's sg13g2_inv_1, and every storage net and Q is within 10 % of its rail 50 ps before GATE falls, after a 1 ns transparent phase, and 1 ns after it falls. On the schematic the last net settles 0.758 ns after GATE rises (writing 0, n10 last). The same writes run on the extracted netlist, where the storage nets are still up to 0.49 V off their rails at the end of the transparent phase and all right 1 ns after GATE falls. Those two writes are listed in `signoff/pending` as `release:qnul_write_extracted:CORNER:VALUE`, and the test fails when the listed writes and the failing ones differ. The same file compares every C-element of the netlist with the table above and checks that the core maps onto itself when every node index moves by 4.
 
 ### Strike runner
 
@@ -69,7 +70,7 @@ The maximum step is 20 ps. Against 2 ps it moved no recovery time of twenty case
 
 ### CI subset
 
-`tests/test_qnulat_upset.py` runs 166 cases at each corner on the schematic with the estimated wiring, 100 fC on each struck net, both stored values:
+`tests/test_qnulat_upset.py` runs 166 cases at each corner, on the schematic with the estimated wiring and on the netlist that `signoff extract` writes, which carries its own wiring and gets none added. Every case strikes 100 fC on each struck net at both stored values:
 
 - every single of n0 to n19 and q_n, from each diffusion side;
 - the pairs (n0, n2) and (n1, n3) of every DICE;
@@ -79,14 +80,16 @@ The maximum step is 20 ps. Against 2 ps it moved no recovery time of twenty case
 - the quadruples n0, n2, n4, n16, n0, n2, n6, n8 and n0, n2, n8, n10;
 - one two-DICE set of each failure class of the storage study (n1, n2, n5, n7, n0, n2, n16, n19, n0, n2, n4, n7 and n0, n2, n5, n6).
 
-A multi-node set strikes each net from the side that pushes it off its stored level. The test prints each corner's count and worst case and writes every recovery time to `build/upset/`. A case past 1.0 ns stays in the subset as a row of `signoff/pending` (`release:qnul_subset:CORNER:CASE`), and the test fails when the misses and the rows differ either way.
+A multi-node set strikes each net from the side that pushes it off its stored level. The test prints each corner's count and worst case and writes every recovery time to `build/upset/`, one file for each netlist and corner. A case past 1.0 ns stays in the subset as a row of `signoff/pending` (`release:qnul_subset:CORNER:CASE` on the schematic and `release:qnul_subset_extracted:CORNER:CASE` on the extracted netlist), and the test fails when the misses and the rows differ either way. Where `build/extracted/exl_qnulat_1.spice` is missing, the extracted cases fail and say so.
 
-| corner | recovered | worst single | worst pair | worst triple | worst quadruple |
-|---|---|---|---|---|---|
-| typ_1p20V_25C | 166 of 166 | 0.400 ns (q_n) | 0.435 ns (n1, n3) | 0.470 ns (n0, n1, n2) | 0.604 ns (n1, n2, n5, n7) |
-| slow_1p08V_125C | 166 of 166 | 0.539 ns (q_n) | 0.629 ns (n1, n3) | 0.672 ns (n0, n1, n2) | 0.895 ns (n1, n2, n5, n7) |
+| netlist | corner | recovered | worst single | worst pair | worst triple | worst quadruple |
+|---|---|---|---|---|---|---|
+| schematic | typ_1p20V_25C | 166 of 166 | 0.399 ns (q_n) | 0.435 ns (n1, n3) | 0.469 ns (n0, n1, n2) | 0.603 ns (n1, n2, n5, n7) |
+| schematic | slow_1p08V_125C | 166 of 166 | 0.537 ns (q_n) | 0.628 ns (n1, n3) | 0.671 ns (n0, n1, n2) | 0.895 ns (n1, n2, n5, n7) |
+| extracted | typ_1p20V_25C | 163 of 166 | 0.645 ns (n2) | 0.813 ns (n9, n11) | 0.920 ns (n0, n1, n2) | 1.165 ns (n0, n2, n5, n6) |
+| extracted | slow_1p08V_125C | 103 of 166 | 1.086 ns (n2) | 1.338 ns (n9, n11) | 1.401 ns (n0, n1, n2) | not back 1.5 ns after the strike (n0, n4, n8, n12) |
 
-These figures come from the test pinned to one core on the tree of 5da43ad with the four class sets added (2.8 and 3.0 CPU-s a case). At sizes D three quadruples had been late at the slow corner, up to 1.093 ns (n0, n2, n8, n12), and the storage study's sizing removed them. The tests step runs over its 3-minute line because of this subset, and `signoff/pending` lists the overrun.
+These figures come from the clean-clone `.ci/run` of fe55ef0 on 8 cores (4.2 to 4.3 CPU-s a case on the schematic and 4.7 to 5.0 on the extracted netlist). On the schematic they match the figures of 5da43ad within 2 ps, so the wider clock pairs moved no recovery. The extracted cell misses 3 cases at the typical corner and 63 at the slow corner, each listed with its time. Its even nodes carry 48 to 70 fF of wiring against the 6 fF of the estimate, as the layout section below describes, and the core has not been sized for that yet. The tests step runs over its line because of this subset, and `signoff/pending` lists the overrun.
 
 ### Storage study
 
@@ -95,6 +98,73 @@ make storage-schematic
 ```
 
 runs the storage study on the schematics, which takes some hours on all cores but one (`STUDY_JOBS`) and is not part of CI. It strikes every rotation-distinct set of one to four of n0 to n19 and every set that holds q_n in exl_qnulat_1 (5,180 cases a corner), and the rotation-distinct sets of the two-C-element core of the thesis's topology (2,478 cases a corner, written by `cells/exl_qnulat_1/twocore.py`), at both corners. It then bisects the charge per net over the cases that fail, and writes `build/storage/report.md`. `doc/hardening.md` holds the results, the sizes tried and the mechanism of each failure. The whole list of 15,092 cases a corner is the release's run and stands in `signoff/pending` until it is met.
+
+## QNU latch layout
+
+`cells/exl_qnulat_1/layout.py` draws exl_qnulat_1 on the PCells from the sizes of its schematic generator. The cell is one row high and 146.88 um wide. The output stage sits at the left edge, and the five DICE groups follow it side by side, each between two guard stripes of the frame. Within a group the nodes of one value lie at opposite ends: n(4k) and n(4k+1) at the left, n(4k+2) and n(4k+3) at the right.
+
+| part of a group, left to right | devices |
+|---|---|
+| even node n(4k) | its DICE PMOS and series PMOS in one stack, its DICE NMOS and series NMOS in two stacks joined by a Metal1 bridge, its transmission gate |
+| odd node n(4k+1) | its DICE devices on one column pair, pitched for the L 0.50 NMOS |
+| four C-elements of n(4k+1) | two pairs, each pair sharing its output column |
+| input inverter and local clock pair | the clock inverters folded in two fingers |
+| four C-elements of n(4k+3), its DICE devices, then n(4k+2) | mirror of the left end |
+
+The output stage holds the output inverter, the two clocked inverters on a shared q_n column, q_n's transmission gate, and the sixth input inverter and clock pair. The first 4.5 um of the cell hold the pins of D, GATE and Q and the stub that takes D down from its bus to its pin.
+
+Wiring uses three metals. Metal1 runs horizontally on the channel tracks and Metal2 only vertically, as in the other cells. The even nodes, D and the odd nodes n5, n9 and n13 run across the cell on Metal3, which no other cell uses:
+
+| Metal3 track (y = 0.42 x track) | net |
+|---|---|
+| 2 | D |
+| 4 to 13 | n0, n2, n4, ... n18 |
+| 14, 15, 16 | n5, n9, n13, from their DICE to the clocked inverters |
+
+The even nodes hold one level and are written together, so they lie side by side. D has an empty track between it and them, and GATE runs on Metal1 track 11 with no local clock beside it, so that neither couples into a clock or storage net. A C-element input reaches its bus from a gate contact through a Metal2 stub on its own gate column, which is why the second input of each C-element sits 0.41 um from its output column (pitches 0.51 and 0.82 um). The odd-node PMOS is 0.20 um wide, narrower than a contact, and is drawn with a contact pad of 0.30 um on each contacted column. Tracks 1 and 17 of Metal3 are left free, because the block's power grid puts its supply vias on the rails.
+
+The assembler (`exlatch/assemble.py`) places the stubs (`drop` from a column, `lift` from a Metal1 track, `jog` between two tracks of one net), draws the buses from the stubs of each net, and refuses two Metal2 columns closer than M2.b, two nets on one Metal3 track, a bus shorter than M3.d allows and a device within 0.49 um of an inner guard stripe. `tests/test_assemble.py` checks each of these, the distances one grid step inside and one step past their limits.
+
+signoff's `drc`, `abutment`, `lvs` (292 devices, drawn as 316 transistors), `pex`, `lef` and `original` pass for the cell. The `pin_access` bench gives every pin two Metal2 tracks.
+
+| figure | exl_qnulat_1 | sg13g2_dlhq_1 (the kit's LEF) |
+|---|---|---|
+| size (um) | 146.88 x 7.56 | 8.16 x 3.78 |
+| area (um2) | 1110.4 | 30.84 |
+| devices | 292 | |
+| area a device (um2) | 3.80 | |
+
+The template's packing limit is 1.81 um2 a device, so the cell is 2.1 times as large as its device count needs. The C-element pitch for the stubs, the gaps between diffusions of different widths and the margins at the inner guard stripes take the difference.
+
+The netlist that `signoff extract` writes carries 622 fF of wiring in all. Each even node runs the whole cell on Metal3 and carries 48 to 70 fF, about ten times the 6 fF with which the storage study sized the core, and most of it is coupling to the neighbouring even nodes:
+
+| nets | wiring (fF) |
+|---|---|
+| n0 to n18 (even) | 48 to 70 |
+| n1 to n19 (odd), with n5, n9 and n13 on Metal3 | 13 to 39 |
+| q_n | 4.2 |
+| D, GATE | 26.6, 36.3 |
+| ck_n1, ck_p1, d_n1 | 13.2, 11.6, 10.8 |
+
+These are the sums of the capacitors at each net in the extracted netlist of fe55ef0. On the first layout the local clock pairs of the study (0.50/0.75 and 0.74/1.12 um) took 0.34 ns from the fall of GATE to close the transmission gates at the slow corner, so the change of D that the strike runner makes 0.1 ns after GATE moved the even nodes by 0.2 V before the strike. The schematic now has 1.00/2.00 and 1.50/2.00 um, which take 0.17 ns. With the core's sizes unchanged, the extracted cell misses cases of the CI subset and is not written within 1 ns at the slow corner (above, and `signoff/pending`). In a probe on a copy of the extracted netlist with every even-node device and series device twice as wide, the slow corner missed 8 of the 166 cases instead of 63. That probe left the diffusion capacitance of the wider devices out, and the storage study has not been run with the extracted wiring.
+
+### Spacing
+
+```
+python3 -m exlatch.upset.spacing build/gds/exl_qnulat_1.gds --cell exl_qnulat_1
+```
+
+reads each net's source and drain diffusions from the layout through the kit's own KLayout LVS deck (`nsd_fet` in the substrate, `psd_fet` in the NWell) and prints, for every same-value pair of every DICE and for every failing set of `tests/cases/spacing/qnulat_failing_sets.txt`, the least strike radius that reaches a diffusion of each net on the side that flips it. A strike at a point outside the NWell reaches n+, one inside reaches p+, so a set whose nets need both sides has no radius. The failing sets are those that `doc/hardening.md` names from the storage study (sizes D and the two-C-element core), because the cell at its chosen sizes failed none on its schematic. A missing GDS, cell or net, or a net without the diffusion that flips it, fails the command.
+
+| figure | exl_qnulat_1 (fe55ef0) |
+|---|---|
+| least same-value pair | 3.435 um (n1 and n3 of every DICE, either side) |
+| same-value even pairs | 10.145 um |
+| least radius that reaches storage nets of three DICE | 15.300 um (DICE 0, 1 and 2, p+) |
+| least failing set within two DICE | 16.635 um (n1, n3, n5, n7 at 0) |
+| least failing set over three DICE | 39.155 um (n0, n2, n8, n12 at 0) |
+
+11 of the 22 failing sets need both diffusion sides and no single strike reaches them. `tests/test_spacing.py` checks the tool on drawn rectangles at known distances on both sides of the well edge, one step inside and outside a radius, and on sets in both orders. The tool takes about 15 s on exl_qnulat_1, nearly all of it in the kit's deck.
 
 ## Template
 
@@ -109,7 +179,7 @@ The site is `ExlSite`, 0.48 um by 7.56 um. `exlatch/template.py` holds the bands
 | 4.70 to 7.00 | PMOS Activ |
 | 7.34 to 7.78 | VDD rail on Metal1, n+ tap Activ from 7.41 to 7.71 |
 
-Devices sit in rows of diffusion and gate columns at the least contacted pitch (0.51 um around a 0.13 um gate). Each diffusion column that must reach the channel climbs on Metal2, so inner Metal2 runs only vertically on diffusion columns. Gates climb on their own poly to a contact on their track and carry no Metal2. A pin is a bar on its net's track over two Metal2 routing tracks of the 0.48 um grid that stay 0.41 um clear of every inner Metal2, so a cell leaves room for that beside each input and output inverter. Guard bands frame every cell: the tap bands under both rails and half-width stripes of p+ (below the NWell edge) and n+ (above it) on both side edges, which abutted cells share.
+Devices sit in rows of diffusion and gate columns at the least contacted pitch (0.51 um around a 0.13 um gate). Each diffusion column that must reach the channel climbs on Metal2, so inner Metal2 runs only vertically. Gates climb on their own poly to a contact on their track and carry no Metal2, except where a gate of exl_qnulat_1 takes a Metal2 stub to a Metal3 bus. A pin is a bar on its net's track over two Metal2 routing tracks of the 0.48 um grid that stay 0.41 um clear of every inner Metal2, so a cell leaves room for that beside each input and output inverter. Guard bands frame every cell: the tap bands under both rails and half-width stripes of p+ (below the NWell edge) and n+ (above it) on both side edges, which abutted cells share.
 
 ## PCells
 
@@ -125,8 +195,8 @@ The library then appears in the library browser. Cell scripts in `cells/CELL/lay
 |---|---|---|
 | Stack | devices of one type sharing diffusion, with a Metal1 strap on each contacted column | kind, devices, w, l (one, or one per device), pitch or pitches, contacts |
 | TransmissionGate | an NMOS and a PMOS on the same two diffusion columns | w_n, w_p, l, pitch |
-| CElement | a two-input Muller C-element, two NMOS and two PMOS in series on rail, inner and output columns | w_n, w_p, l, pitch |
-| ClockedInverter | a clocked inverter, one or two data gates from the rail column and the clock gate beside the output column, NMOS and PMOS on the same columns | inputs, w_n, w_p, l, pitch |
+| CElement | a two-input Muller C-element, two NMOS and two PMOS in series on rail, inner and output columns | w_n, w_p, l, pitch or pitches |
+| ClockedInverter | a clocked inverter, one or two data gates from the rail column and the clock gate beside the output column, NMOS and PMOS on the same columns | inputs, w_n, w_p, l, pitch or pitches |
 | GuardRingFrame | rails, tap bands and guard stripes over a span of sites | columns, left, right, inner, closed, contact_pitch |
 
 The PCells draw no gate contacts. The assembler puts them on the channel tracks, where they take the track's Metal1.
@@ -134,7 +204,7 @@ The PCells draw no gate contacts. The assembler puts them on the channel tracks,
 Every parameter set is checked before anything is drawn. `exlatch.pcells.validate` raises a `ValueError` for a refused set, and `Assembly.place` calls it before the cell is made. KLayout itself only prints an error raised while a PCell draws, so in the editor a refused cell stays empty. The limits are:
 
 - Widths, lengths and pitches are multiples of 0.01 um, so that centred shapes stay on the 5 nm grid.
-- A width takes at least one contact (0.30 um) and stays inside its device band above, at most 1.80 um for NMOS and 2.30 um for PMOS.
+- A width is at least the Activ width of 0.15 um and stays inside its device band above, at most 1.80 um for NMOS and 2.30 um for PMOS. Below the width of a contact (0.30 um) every contacted column gets a contact pad of 0.30 um, and every pitch must then be at least L + 0.44 um so that the gate keeps Gat.d from the pads.
 - Every pitch is at least the least contacted pitch of its gate, also beside an uncontacted column, so that every gate can be contacted.
 - `contacts` gives a 1 or 0 for each diffusion column, and both end columns are contacted.
 - CElement and ClockedInverter contact only their end columns. The inner columns are strike targets, so they carry no contact and no strap, and the assembler refuses to route to them.
@@ -142,13 +212,13 @@ Every parameter set is checked before anything is drawn. `exlatch.pcells.validat
 - A frame's tap contact pitch runs from 0.34 um to the frame's width, so that both wells are tied.
 - A closed frame needs two stripes or more, because its bars reach the tap bands only through them.
 
-The gallery `cells/exl_pcells` places every PCell over these options, with a labelled net on every contacted column and every gate, and signoff's drc and lvs judge it as a block (`row = false`, no LEF). It holds 38 stacks, 4 transmission gates, 4 C-elements and 4 clocked inverters (150 devices) in 25 frames of 1, 4 and 12 sites, open and closed, at tap contact pitches of 0.34 um, 0.48 um and the frame's width. Its schematic lists the same devices on the same nets. The NMOS and PMOS gates of one column are separate nets, and so are the two rail columns of a C-element or clocked inverter, whose output column joins both rows through Metal2. A PMOS near the widest leaves no room for a gate contact between its Activ and a closed frame's n+ bar, so the widest devices sit in an open frame.
+The gallery `cells/exl_pcells` places every PCell over these options, with a labelled net on every contacted column and every gate, and signoff's drc and lvs judge it as a block (`row = false`, no LEF). It holds 42 stacks (4 of them narrower than a contact), 4 transmission gates, 5 C-elements and 5 clocked inverters (166 devices) in 27 frames of 1, 4 and 12 sites, open and closed, at tap contact pitches of 0.34 um, 0.48 um and the frame's width. Its schematic lists the same devices on the same nets. The NMOS and PMOS gates of one column are separate nets, and so are the two rail columns of a C-element or clocked inverter, whose output column joins both rows through Metal2. A PMOS near the widest leaves no room for a gate contact between its Activ and a closed frame's n+ bar, so the widest devices sit in an open frame.
 
 ## LEF abstracts
 
-`exlatch/lef.py` writes each cell's LEF from its GDS. The pin directions are the pin types of the cell's xschem symbol (`dir=in`, `out` or `inout`). As in the kit's LEF, every Metal1 shape of a signal pin's net is in the pin's PORT, with the net traced through Metal2, Via1, contacts, poly and source and drain diffusion. The net's own Metal2 is OBS with all other metal, because inner Metal2 runs on diffusion columns off the routing grid and is not meant for access. The rails keep only the rail bars in their PORT.
+`exlatch/lef.py` writes each cell's LEF from its GDS. The pin directions are the pin types of the cell's xschem symbol (`dir=in`, `out` or `inout`). As in the kit's LEF, every Metal1 shape of a signal pin's net is in the pin's PORT, with the net traced through Metal3, Via2, Metal2, Via1, contacts, poly and source and drain diffusion. The net's own Metal2 and Metal3 are OBS with all other metal, because inner Metal2 runs on diffusion columns off the routing grid and is not meant for access, and the Metal3 of exl_qnulat_1 carries its buses. The rails keep only the rail bars in their PORT.
 
-The `pin_access` bench (`exlatch/pinaccess.py`) reads the committed LEF of every row cell. For each signal pin it counts the Metal2 tracks (0.48 um from the cell origin, with the cell placed N and FN) at which one of the kit's Via1 definitions fits with its Metal1 pad inside the PORT and 0.18 um from other Metal1, and its Metal2 pad 0.21 um from other Metal2. It prints `lef_min_tracks`, the least count over all pins, for the spec row `pin_access_lef`:
+The `pin_access` bench (`exlatch/pinaccess.py`) reads the committed LEF of every row cell, the `[library]` cells and any `[[cell]]` entry beside them that is a row cell (exl_qnulat_1). For each signal pin it counts the Metal2 tracks (0.48 um from the cell origin, with the cell placed N and FN) at which one of the kit's Via1 definitions fits with its Metal1 pad inside the PORT and 0.18 um from other Metal1, and its Metal2 pad 0.21 um from other Metal2. It prints `lef_min_tracks`, the least count over all pins, for the spec row `pin_access_lef`:
 
 ```
 python3 -m exlatch.pinaccess signoff/exlatch.toml
@@ -376,7 +446,7 @@ The flow cannot yet do the following:
 | `exlatch/` | template, layers, PCells, assembler, LEF generator, pin access bench, netlister, ngspice helpers, the netlist resizer of the sizing screens |
 | `cells/CELL/` | xschem schematic and symbol (the source of the netlist and of the LEF pin directions) and the layout script |
 | `exlatch/characterize/` | characteriser, Liberty writer, Liberty reader, Verilog generator and the kit comparison bench |
-| `exlatch/upset/` | strike runner, the case lists of exl_qnulat_1, the storage study, its report and the charge bisection |
+| `exlatch/upset/` | strike runner, the case lists of exl_qnulat_1, the storage study, its report, the charge bisection and the spacing tool |
 | `lef/`, `flow/make_tracks.tcl` | committed LEF abstracts and block tracks, rebuilt and compared by `signoff` |
 | `flow/platform/`, `flow/exl_hitreg/` | our ORFS platform configuration, PDN and tap scripts, and the netlist, constraints and flow settings of exl_hitreg |
 | `lib/`, `verilog/` | committed Liberty files of both corners and the Verilog models, rebuilt and compared by `signoff` |

@@ -122,3 +122,16 @@ The runs shared the eight cores with a pinned run of the CI subset for part of t
 | charge bisection, two-C-element core, slow_1p08V_125C | 7,131 | 249.9 | 2,221 s | 0.48 |
 
 The whole `make storage-schematic` took about 17 CPU-hours and 2 hours 25 minutes of wall time. At the rates above, the whole list of 15,092 cases would take about 12 CPU-hours at the typical corner and 14 at the slow one.
+
+## The drawn cell
+
+The layout of exl_qnulat_1 (README, "QNU latch layout") puts every even node on a Metal3 bus across the whole 146.88 um cell, and its extracted netlist carries 48 to 70 fF of wiring on each even node, most of it coupling to the neighbouring even nodes. The study above carried 6 fF. The local clock pairs had to be widened to 1.00/2.00 and 1.50/2.00 um for the same wiring, because at the study's sizes the write gates closed 0.34 ns after GATE at the slow corner. The study was run with the former clock pairs and has not been run again, and the clock pairs take no part in the recovery of a storage net.
+
+On the extracted netlist the CI subset (166 cases a corner, the test on the tree of fe55ef0) recovers as follows.
+
+| corner | recovered | singles missed | pairs missed | triples missed | quadruples missed |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 163 of 166 | 0 of 84 | 0 of 26 | 0 of 24 | 3 of 32 |
+| slow_1p08V_125C | 103 of 166 | 9 of 84 | 15 of 26 | 13 of 24 | 26 of 32 |
+
+The nine singles are the even nodes struck from their n+ side with the even nodes at 1, late by up to 86 ps. Six quadruples with the even nodes at 1 are not back 1.5 ns after the strike: n0, n4, n8, n12, n2, n6, n10, n14, n0, n2, n8, n12 and the three two-DICE sets n1, n2, n5, n7, n0, n2, n16, n19 and n0, n2, n5, n6. We ran the subset once more on a copy of the extracted netlist in which every even-node DICE device and its series device were twice as wide, without the diffusion capacitance that wider devices would add, and the slow corner then missed 8 cases: the odd-node pairs of DICE 1 to 3, the triple n0, n1, n2 and the four two-DICE sets of the failure classes, all with the even nodes at 1. The core is to be sized again with the extracted wiring in the study, and the misses stand in `signoff/pending` until then.
