@@ -329,3 +329,13 @@ def test_closed_frame_bars_reach_the_taps(parameters):
     x = um((stripes[0] + stripes[-1]) / 2 * template.SITE_WIDTH)
     for y in (template.P_STRIPE_TOP - template.STRIPE_HALF, template.N_STRIPE_BOTTOM + template.STRIPE_HALF):
         assert activ.interacting(db.Region(db.Box(x, um(y), x + 1, um(y) + 1))).count() == 1
+
+
+@pytest.mark.parametrize("width", [0.15, 0.20, 0.29])
+def test_psd_encloses_the_contact_pads_of_a_narrow_pmos(width):
+    layout, cell = produce("Stack", {"kind": "p", "devices": 1, "w": width, "pitch": 0.57})
+    activ = region(layout, cell, layers.ACTIV)
+    psd = region(layout, cell, layers.PSD)
+    pads = activ & db.Region(db.Box(um(-0.15), um(template.PMOS_TOP - 0.30), um(0.15), um(template.PMOS_TOP)))
+    assert pads.area() == um(0.30) * um(0.30)
+    assert (activ.sized(um(layers.PSD_ENCLOSE_PACTIV_NWELL)) - psd).is_empty()
