@@ -46,7 +46,6 @@ class Assembly:
         self.upper = {}            # diffusion column -> [(net, y)] of Via2 onto a bus
         self.stubs = []            # (net, x, low y, high y) Metal2 from a Metal1 track to a bus
         self.buses = {}            # Metal3 track -> {net: [x]}
-        self.bridges = []          # (net, left x, right x, low y, high y) Metal1 joining two straps
         self.metal2 = []           # (net, x, bottom, top) of every Metal2 column, once finished
         self.place("GuardRingFrame", 0.0, columns=sites, inner=",".join(str(item) for item in inner_stripes))
 
@@ -237,16 +236,13 @@ class Assembly:
         high = low + 2 * TRACK_HALF
         if high > min(record["n"]["strap"][1] for record in records) + 1e-9:
             raise LayoutError(f"{self.name}: the straps that {net} bridges do not overlap far enough")
-        self.bridges.append((net, records[0]["x"], records[1]["x"], low, high))
         draw.box(self.top, layers.METAL1, records[0]["x"], low, records[1]["x"], high)
 
     def lift(self, net, track, x, bus):
         """Via1 on the net's Metal1 at (x, track), Metal2 to Metal3 track bus, and Via2 onto the bus."""
         if not template.FIRST_TRACK <= track <= template.LAST_TRACK:
             raise LayoutError(f"{self.name}: track {track} is outside the channel")
-        if not any(name == net and left + TRACK_END - 1e-9 <= x <= right - TRACK_END + 1e-9
-                   for name, left, right in self.tracks.get(track, [])):
-            raise LayoutError(f"{self.name}: {net} has no Metal1 on track {track} at {x} um to lift")
+        self._covered(net, track, x)
         low, high = sorted((template.track_y(track), template.track_y(bus)))
         self.stubs.append((net, x, low, high))
         draw.square(self.top, layers.VIA1, x, template.track_y(track), layers.VIA1_SIZE)
@@ -255,9 +251,7 @@ class Assembly:
     def jog(self, net, x, track, other):
         """Join two Metal1 segments of one net on different tracks with Metal2 at x."""
         for item in (track, other):
-            if not any(name == net and left + TRACK_END - 1e-9 <= x <= right - TRACK_END + 1e-9
-                       for name, left, right in self.tracks.get(item, [])):
-                raise LayoutError(f"{self.name}: {net} has no Metal1 on track {item} at {x} um to jog from")
+            self._covered(net, item, x)
         low, high = sorted((template.track_y(track), template.track_y(other)))
         self.stubs.append((net, x, low, high))
         for y in (low, high):
@@ -268,10 +262,10 @@ class Assembly:
         column through a gate pad on track, a Metal1 pad and a lift."""
         record = self.column(index)
         x = record["x"]
+        sides = [kind for kind in ("n", "p") if kind in record and record[kind]["net"] == net]
+        if not sides:
+            raise LayoutError(f"{self.name}: column {index} carries no {net}")
         if record["role"] == "diffusion":
-            sides = [kind for kind in ("n", "p") if kind in record and record[kind]["net"] == net]
-            if not sides:
-                raise LayoutError(f"{self.name}: column {index} carries no {net}")
             if not all(record[kind]["contacted"] for kind in sides):
                 raise LayoutError(f"{self.name}: column {index} has no contact to take {net} to a bus")
             self.upper.setdefault(nanometres(x), []).append((net, template.track_y(bus)))
@@ -279,12 +273,14 @@ class Assembly:
             return
         if track is None:
             raise LayoutError(f"{self.name}: a gate drop at column {index} needs a pad track")
-        sides = [kind for kind in ("n", "p") if kind in record and record[kind]["net"] == net]
-        if not sides:
-            raise LayoutError(f"{self.name}: column {index} carries no {net}")
         self._segment(net, track, x - LIFT_HALF, x + LIFT_HALF)
         self._gate_tap(index, record, sides, template.track_y(track))
         self.lift(net, track, x, bus)
+
+    def _covered(self, net, track, x):
+        if not any(name == net and left + TRACK_END - 1e-9 <= x <= right - TRACK_END + 1e-9
+                   for name, left, right in self.tracks.get(track, [])):
+            raise LayoutError(f"{self.name}: {net} has no Metal1 on track {track} at {x} um for a via")
 
     def _bus_tap(self, net, bus, x):
         if not 1 <= bus <= round(template.ROW_HEIGHT / template.M1_PITCH) - 1:

@@ -373,7 +373,7 @@ def test_short_bus_fails_the_area_rule(tmp_path):
 
 def test_lift_and_jog_need_the_net_on_their_tracks():
     cell = gate_column(0.82)
-    with pytest.raises(LayoutError, match="no Metal1 on track 7 at 3.0"):
+    with pytest.raises(LayoutError, match="no Metal1 on track 7 at 3.0 um for a via"):
         cell.lift("Y", 7, 3.0, 12)
     cell.route("Y", 9, [4], to=[3.0])
     with pytest.raises(LayoutError, match="no Metal1 on track 8"):
