@@ -260,13 +260,24 @@ def test_write_slow_corner_through_kit_inverter(kind_netlist, tmp_path, value):
         conftest.REPORTS.append((title, [f"not within 10 % of its rail by the end of the transparent phase: {' '.join(late)}"]
                                  + failures))
 
-    # A write that the extracted cell misses stays in as a listed miss, and the list must match both ways.
-    if kind == "extracted":
-        listed = write_misses(CORNER)
-        if str(value) in listed:
-            assert failures, f"writing {value} on the extracted netlist is listed in signoff/pending but passes"
-            return
-    assert not failures, "\n".join(failures)
+    problem = judge_write(kind, value, failures, write_misses(CORNER))
+    assert problem is None, problem
+
+
+def judge_write(kind, value, failures, listed):
+    """None where the write is as signoff/pending says; a write that the extracted cell misses stays in as a
+    listed miss, and the list must match both ways."""
+    if kind == "extracted" and str(value) in listed:
+        return None if failures else f"writing {value} on the extracted netlist is listed in signoff/pending but passes"
+    return "\n".join(failures) or None
+
+
+def test_write_is_judged_against_the_list():
+    assert judge_write("extracted", 0, ["open: n0 is 0.8 V"], {"0"}) is None
+    assert "listed in signoff/pending but passes" in judge_write("extracted", 0, [], {"0"})
+    assert judge_write("extracted", 1, ["open: n0 is 0.8 V"], {"0"}) == "open: n0 is 0.8 V"
+    assert judge_write("extracted", 1, [], {"0"}) is None
+    assert judge_write("schematic", 0, ["open: n0 is 0.8 V"], {"0"}) == "open: n0 is 0.8 V"
 
 
 def write_misses(corner, path=PENDING):

@@ -121,7 +121,7 @@ Wiring uses three metals. Metal1 runs horizontally on the channel tracks and Met
 | 4 to 13 | n0, n2, n4, ... n18 |
 | 14, 15, 16 | n5, n9, n13, from their DICE to the clocked inverters |
 
-The even nodes hold one level and are written together, so they lie side by side. D has an empty track between it and them, and GATE runs on Metal1 track 11 with no local clock beside it, so that neither couples into a clock or storage net. A C-element input reaches its bus from a gate contact through a Metal2 stub on its own gate column, which is why the second input of each C-element sits 0.41 um from its output column (pitches 0.51 and 0.82 um). The odd-node PMOS is 0.20 um wide, narrower than a contact, and is drawn with a contact pad of 0.30 um on each contacted column. Tracks 1 and 17 of Metal3 are left free, because the block's power grid puts its supply vias on the rails.
+The even nodes hold one level and are written together, so they lie side by side. D has an empty track between it and them, and GATE runs on Metal1 track 11 with no local clock beside it, so that both couple little into the clock and storage nets (D's largest coupling is 7.4 fF to n0). A C-element input reaches its bus from a gate contact through a Metal2 stub on its own gate column, which is why the second input of each C-element sits 0.41 um from its output column (pitches 0.51 and 0.82 um). The odd-node PMOS is 0.20 um wide, narrower than a contact, and is drawn with a contact pad of 0.30 um on each contacted column. Tracks 1 and 17 of Metal3 are left free for the supply vias that the block's power grid puts on the rails.
 
 The assembler (`exlatch/assemble.py`) places the stubs (`drop` from a column, `lift` from a Metal1 track, `jog` between two tracks of one net), draws the buses from the stubs of each net, and refuses two Metal2 columns closer than M2.b, two nets on one Metal3 track, a bus shorter than M3.d allows and a device within 0.49 um of an inner guard stripe. `tests/test_assemble.py` checks each of these, the distances one grid step inside and one step past their limits.
 
@@ -134,7 +134,7 @@ signoff's `drc`, `abutment`, `lvs` (292 devices, drawn as 316 transistors), `pex
 | devices | 292 | |
 | area a device (um2) | 3.80 | |
 
-The template's packing limit is 1.81 um2 a device, so the cell is 2.1 times as large as its device count needs. The C-element pitch for the stubs, the gaps between diffusions of different widths and the margins at the inner guard stripes take the difference.
+The template's packing limit is 1.81 um2 a device, so the cell is 2.1 times as large as its device count needs. The wider C-element pitch for the stubs (12.4 um in all), the 0.51 um gaps between diffusions of different widths and the margins at the five inner guard stripes take most of the difference.
 
 The netlist that `signoff extract` writes carries 622 fF of wiring in all. Each even node runs the whole cell on Metal3 and carries 48 to 70 fF, about ten times the 6 fF with which the storage study sized the core, and most of it is coupling to the neighbouring even nodes:
 
@@ -146,7 +146,7 @@ The netlist that `signoff extract` writes carries 622 fF of wiring in all. Each 
 | D, GATE | 26.6, 36.3 |
 | ck_n1, ck_p1, d_n1 | 13.2, 11.6, 10.8 |
 
-These are the sums of the capacitors at each net in the extracted netlist of fe55ef0. On the first layout the local clock pairs of the study (0.50/0.75 and 0.74/1.12 um) took 0.34 ns from the fall of GATE to close the transmission gates at the slow corner, so the change of D that the strike runner makes 0.1 ns after GATE moved the even nodes by 0.2 V before the strike. The schematic now has 1.00/2.00 and 1.50/2.00 um, which take 0.17 ns. With the core's sizes unchanged, the extracted cell misses cases of the CI subset and is not written within 1 ns at the slow corner (above, and `signoff/pending`). In a probe on a copy of the extracted netlist with every even-node device and series device twice as wide, the slow corner missed 8 of the 166 cases instead of 63. That probe left the diffusion capacitance of the wider devices out, and the storage study has not been run with the extracted wiring.
+These are the sums of the capacitors at each net in the extracted netlist of fe55ef0. With the local clock pairs of the study (0.50/0.75 and 0.74/1.12 um), put into a copy of the extracted netlist by narrowing the fingers, ck_p reaches half VDD 0.34 ns after GATE at the slow corner, so the change of D that the strike runner makes 0.1 ns after GATE moves the even nodes by 0.2 V before the strike. The schematic now has 1.00/2.00 and 1.50/2.00 um, which take 0.17 ns, and the even nodes move less than 0.05 V. With the core's sizes unchanged, the extracted cell misses cases of the CI subset and is not written within 1 ns at the slow corner (above, and `signoff/pending`). In a probe on a copy of the extracted netlist with every even-node device and series device twice as wide, the slow corner missed 8 of the 166 cases instead of 63. That probe left the diffusion capacitance of the wider devices out, and the storage study has not been run with the extracted wiring.
 
 ### Spacing
 
