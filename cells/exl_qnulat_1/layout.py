@@ -62,22 +62,23 @@ class Latch:
         x += PITCH + GAP
 
         # CLOCKED INVERTERS, sharing q_n
+        # The second is mirrored, so its clock gate and its data gates run from q_n outwards.
         clocked = schematic.CLOCKED
-        first = ["VSS", "n1", "ci1_n1", "n9", "ci1_n2", "ck_n6", "q_n"]
-        self.steps.append(("clocked", x, (width(clocked["n"]), width(clocked["p"])),
-                           (first, ["VDD", "n1", "ci1_p1", "n9", "ci1_p2", "ck_p6", "q_n"])))
-        self.put("n1_gate", x + PITCH / 2)
-        self.put("n9_gate", x + 1.5 * PITCH)
-        self.put("ci1_clock", x + 2.5 * PITCH)
-        self.put("q_n_clocked", x + 3 * PITCH)
-        x += 3 * PITCH
-        second = ["q_n", "ck_n6", "ci2_n2", "n13", "ci2_n1", "n5", "VSS"]
-        self.steps.append(("clocked", x, (width(clocked["n"]), width(clocked["p"])),
-                           (second, ["q_n", "ck_p6", "ci2_p2", "n13", "ci2_p1", "n5", "VDD"])))
-        self.put("ci2_clock", x + PITCH / 2)
-        self.put("n13_gate", x + 1.5 * PITCH)
-        self.put("n5_gate", x + 2.5 * PITCH)
-        x += 3 * PITCH + GAP
+        widths = (width(clocked["n"]), width(clocked["p"]))
+        for number, (outer, inner), mirrored in ((1, ("n1", "n9"), False), (2, ("n5", "n13"), True)):
+            stem = f"ci{number}"
+            nets = [[rail, outer, f"{stem}_{kind}1", inner, f"{stem}_{kind}2", clock, "q_n"]
+                    for rail, kind, clock in (("VSS", "n", "ck_n6"), ("VDD", "p", "ck_p6"))]
+            if mirrored:
+                nets = [side[::-1] for side in nets]
+            self.steps.append(("clocked", x, widths, tuple(nets)))
+            offsets = (0.5, 1.5, 2.5) if not mirrored else (2.5, 1.5, 0.5)
+            for name, offset in zip((f"{outer}_gate", f"{inner}_gate", f"{stem}_clock"), offsets):
+                self.put(name, x + offset * PITCH)
+            if not mirrored:
+                self.put("q_n_clocked", x + 3 * PITCH)
+            x += 3 * PITCH
+        x += GAP
 
         # OUTPUT GATE
         gate = schematic.OUTPUT_GATE

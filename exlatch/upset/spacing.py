@@ -2,7 +2,6 @@ import argparse
 import itertools
 import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
@@ -11,46 +10,29 @@ from pathlib import Path
 import klayout.db as db
 
 from exlatch import layers
-from exlatch.upset.strike import UpsetError
+from exlatch.upset import qnulat, study
+from exlatch.upset.strike import UpsetError, against
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = Path("libs.tech/klayout/tech/lvs/sg13g2.lvs")
-SETS = ROOT / "tests" / "cases" / "spacing" / "qnulat_failing_sets.txt"
+SETS = ROOT / "doc" / "failing_sets.txt"
 DICE = {"exl_qnulat_1": 5, "exl_dicelat_1": 1}     # DICE cells of each latch
 SIDES = {"n": "nplus", "p": "pplus"}
 SIDE_NAMES = {"n": "n+", "p": "p+"}
 CIRCLE = 256                   # vertices of the polygon standing in for a strike circle
-CASE = re.compile(r"^([A-Za-z_]\w*(?:,[A-Za-z_]\w*)*)@([01])$")
 
 
 # SETS
-
-def index(net):
-    return int(net[1:])
-
+# Case names, DICE spans and levels are the storage study's and the strike runner's own.
 
 def storage(dice):
     return [f"n{number}" for number in range(4 * dice)]
 
 
-def level(net, stored):
-    """A net's level while the latch stores the given value: odd nodes hold it, even nodes and q_n its complement."""
-    if net == "q_n":
-        return 1 - stored
-    return stored if index(net) % 2 else 1 - stored
-
-
 def side(net, stored):
     """The diffusion whose collected charge flips the net: n+ pulls a 1 down, p+ pulls a 0 up."""
-    return "n" if level(net, stored) else "p"
-
-
-def spanned(nets):
-    return len({index(net) // 4 for net in nets if net != "q_n"})
-
-
-def case_name(nets, stored):
-    return f"{','.join(nets)}@{stored}"
+    level = qnulat.levels()[net]
+    return against(level if stored else 1 - level)
 
 
 def read_sets(path, dice):
@@ -64,16 +46,14 @@ def read_sets(path, dice):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue
-        match = CASE.match(text)
-        if not match:
-            raise UpsetError(f"{path}:{number}: {text!r} is not a set such as n0,n2,n4,n6@0")
-        nets = tuple(match.group(1).split(","))
-        if len(set(nets)) != len(nets):
-            raise UpsetError(f"{path}:{number}: {text} names a net twice")
+        try:
+            nets, stored = study.parse(text)
+        except UpsetError as error:
+            raise UpsetError(f"{path}:{number}: {error}") from None
         for net in nets:
             if net not in names:
                 raise UpsetError(f"{path}:{number}: {net} is not a storage net of a latch with {dice} DICE cells")
-        sets.append((nets, int(match.group(2))))
+        sets.append((nets, stored))
     return sets
 
 
@@ -341,9 +321,9 @@ def figures(diffusions, dice, sets):
         key = f"set_{'_'.join(nets)}_q{stored}"
         radius = set_radius(diffusions, nets, stored)
         lines.append(f"{key}_um = {both_sides(nets, stored) if radius is None else micrometres(diffusions, radius)}")
-        lines.append(f"{key}_dice = {spanned(nets)}")
+        lines.append(f"{key}_dice = {len(study.dice(nets))}")
         if radius is not None and len(nets) > 1:
-            (wide if spanned(nets) >= 3 else narrow).append((radius, case_name(nets, stored)))
+            (wide if len(study.dice(nets)) >= 3 else narrow).append((radius, study.name(nets, stored)))
     if sets:
         lines.append(f"failing_three_dice_sets = {'; '.join(name for _, name in wide) or 'none'}")
         lines += lowest(diffusions, "least_failing_three_dice", wide)

@@ -154,7 +154,7 @@ These are the sums of the capacitors at each net in the extracted netlist of fe5
 python3 -m exlatch.upset.spacing build/gds/exl_qnulat_1.gds --cell exl_qnulat_1
 ```
 
-reads each net's source and drain diffusions from the layout through the kit's own KLayout LVS deck (`nsd_fet` in the substrate, `psd_fet` in the NWell) and prints, for every same-value pair of every DICE and for every failing set of `tests/cases/spacing/qnulat_failing_sets.txt`, the least strike radius that reaches a diffusion of each net on the side that flips it. A strike at a point outside the NWell reaches n+, one inside reaches p+, so a set whose nets need both sides has no radius. The failing sets are those that `doc/hardening.md` names from the storage study (sizes D and the two-C-element core), because the cell at its chosen sizes failed none on its schematic. A missing GDS, cell or net, or a net without the diffusion that flips it, fails the command.
+reads each net's source and drain diffusions from the layout through the kit's own KLayout LVS deck (`nsd_fet` in the substrate, `psd_fet` in the NWell) and prints, for every same-value pair of every DICE and for every failing set of `doc/failing_sets.txt`, the least strike radius that reaches a diffusion of each net on the side that flips it. A strike at a point outside the NWell reaches n+, one inside reaches p+, so a set whose nets need both sides has no radius. The failing sets are those that `doc/hardening.md` names from the storage study (sizes D and the two-C-element core), because the cell at its chosen sizes failed none on its schematic. A missing GDS, cell or net, or a net without the diffusion that flips it, fails the command.
 
 | figure | exl_qnulat_1 (fe55ef0) |
 |---|---|
