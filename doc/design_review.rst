@@ -370,7 +370,7 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
 Found on the built latch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two faults were measured on exl_dicelat_1 after it was built, one on the schematic of exl_qnulat_1 and two on its extracted netlist. L3 is open.
+Two faults were measured on exl_dicelat_1 after it was built, one on the schematic of exl_qnulat_1 and two on its extracted netlist, and one limit of the characterisation method on the Liberty of exl_dicelat_1 (C1). L3 is open.
 
 .. list-table::
    :header-rows: 1
@@ -406,3 +406,8 @@ Two faults were measured on exl_dicelat_1 after it was built, one on the schemat
      - With the clock pairs of the storage study (0.50/0.75 and 0.74/1.12 um) and 12 to 13 fF of wiring on each clock net, ck_p reached half VDD 0.34 ns after GATE at the slow corner. D, turned by the strike runner 0.1 ns after GATE, moved the even nodes by 0.2 V through the still open gates.
      - The clock pairs are 1.00/2.00 and 1.50/2.00 um, drawn as two fingers each, and close the gates in 0.17 ns, with the even nodes moving less than 0.05 V. On the schematic the CI subset gives the figures of the smaller pairs within 2 ps.
      - The CI subset on the extracted netlist checks every storage net within 10 % of its rail 50 ps before each strike and stops on a cell that is not written. The storage study has not been run again with the wider pairs.
+   * - C1
+     - Setup and hold together
+     - D that moves at the setup limit and back at the closing edge is lost on the extracted exl_dicelat_1, although STA accepts it.
+     - None; the kit's method stays.
+     - The README's warning; no test.

@@ -250,7 +250,7 @@ The router finds a third track on exl_dicelat_1's Q (x 10.56) and exl_tiehi's L_
 
 ## Characterisation
 
-`exlatch/characterize/` characterises every cell of the library in ngspice on the netlist that `signoff extract` writes, so the tables and signoff's `arcs` check simulate the same parasitics. It follows the kit's Liberty conventions: delays from 50 % to 50 %, slews from 20 % to 80 %, a straight input ramp, times in ns, capacitances in pF, energies in pJ and leakage in pW. Tables have 5 input slews (0.01 to 1 ns) by 5 loads (0.5 to 60 fF), and constraint tables 5 D slews by 5 GATE slews. Each ngspice run holds 10 instances of the cell with their own sources and supply, one thread each, and the runs of a step are spread over `JOBS` workers. The grouping into runs does not depend on `JOBS`, so the tables do not either.
+`exlatch/characterize/` characterises every cell of the library in ngspice on the netlist that `signoff extract` writes, so the tables and signoff's `arcs` check simulate the same parasitics. It follows the kit's Liberty conventions: delays from 50 % to 50 %, slews from 20 % to 80 %, a straight input ramp, times in ns, capacitances in pF, energies in pJ and leakage in pW. The Liberty files hold at their two corners only, typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). The library claims no supply or temperature range beyond them, the slow corner does not bound timing at low temperature, and no fast corner bounds hold. Tables have 5 input slews (0.01 to 1 ns) by 5 loads (0.5 to 60 fF), and constraint tables 5 D slews by 5 GATE slews. Each ngspice run holds 10 instances of the cell with their own sources and supply, one thread each, and the runs of a step are spread over `JOBS` workers. The grouping into runs does not depend on `JOBS`, so the tables do not either.
 
 ```
 make liberty JOBS=4          # build/lib/exlatch_CORNER.lib for both corners
@@ -266,7 +266,7 @@ make update-models           # copies them to lib/ and writes verilog/ from the 
 | input energy | D moving while GATE is low, and GATE moving with D equal to Q, each state in its own `when` group |
 | leakage | supply power at the operating point of each of the six states, the state held by node sets on Q and n0 to n3 |
 
-A setup point passes only if Q reaches the new value within 110 % of the unconstrained D to Q delay, and Q and all four DICE nodes are within 10 % of their rails 1 ns after D has moved back to its old value. D moves back 100 ps after GATE reaches its low rail, and never before the hold time, so a point cannot pass on D still being right after the latch closed. A hold point passes if Q never crosses VDD/2 and the same nodes are right 1 ns after the closing edge. Setup and hold are each found with the other side held, as the kit's are, so a D pulse that meets both only at their limits is not simulated. The storage nets of each latch are listed in `exlatch/characterize/latch.py`.
+A setup point passes only if Q reaches the new value within 110 % of the unconstrained D to Q delay, and Q and all four DICE nodes are within 10 % of their rails 1 ns after D has moved back to its old value. D moves back 100 ps after GATE reaches its low rail, and never before the hold time, so a point cannot pass on D still being right after the latch closed. A hold point passes if Q never crosses VDD/2 and the same nodes are right 1 ns after the closing edge. Setup and hold are each found with the other side held, as the kit's are, so a D pulse that meets both only at their limits is not captured. D that moves at the setup limit and back at the closing edge is lost, although STA accepts it. The storage nets of each latch are listed in `exlatch/characterize/latch.py`.
 
 The characteriser prints a line to stderr before every run of the setup, hold and pulse width searches, such as `exl_dicelat_1 typ_1p20V_25C: setup step 3 of 12, 50 cases`. The first line of each search is its bracket, with twice the cases of a step. The pulse width search has 10 cases a step.
 
@@ -436,7 +436,7 @@ The flow cannot yet do the following:
 
 - Synthesise RTL. The library has no two-input logic cell and no flip-flop, so yosys has nothing to map logic onto, and the platform names no latch map. The design must be a structural netlist.
 - Repair antennas. There is no antenna diode among the cells, so the platform turns antenna repair off, and a design with long nets must be checked against the flow's own antenna report.
-- Time at the slow corner. The platform holds the typical Liberty only, and `lib/exlatch_slow_1p08V_125C.lib` is for timing outside the flow.
+- Time at the slow corner. The platform holds the typical Liberty only, and `lib/exlatch_slow_1p08V_125C.lib` is for timing outside the flow at that corner only, not as a worst case (see Characterisation for what the two files do not bound).
 - Choose a drive strength. Every cell has drive strength 1.
 
 ## Files
