@@ -370,7 +370,7 @@ After the second review, case 1 was run in ngspice on a schematic netlist of the
 Found on the built latch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two faults were measured on exl_dicelat_1 after it was built, one on the schematic of exl_qnulat_1 and two on its extracted netlist, and one limit of the characterisation method on the Liberty of exl_dicelat_1 (C1). L3 is open.
+Two faults were measured on exl_dicelat_1 after it was built, one on the schematic of exl_qnulat_1 and two on its extracted netlist. C1 is a limit of the characterisation method, not of a cell. L3 is open.
 
 .. list-table::
    :header-rows: 1
